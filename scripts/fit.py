@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# fit.py   Biquad f0 and Q from AC data or multitone transients
+# ==============================================================================
+"""Fit f0 and Q of a second-order section.
+
+The response is taken as H(s) = N(s) / (a0 + a1 s + a2 s^2), with N(s) = k for a
+low-pass, k s for a band-pass and k s^2 for a high-pass. Multiplying through
+gives a problem that is linear in a0, a1, a2 (Levy's method), solved by least
+squares on the points between f0/band and f0*band, then repeated once around
+the refined f0.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+NUMERATOR_ORDER = {"lp": 0, "bp": 1, "hp": 2}
+
+
+class FitError(ValueError):
+    pass
+
+
+def read_table(path, columns):
+    """Numeric columns of a whitespace table as written by ngspice wrdata."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise FitError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if len(values) < columns:
+            raise FitError(f"{path}:{number}: {len(values)} columns, {columns} needed")
+        rows.append(values)
+    if len(rows) < 8:
+        raise FitError(f"{path}: {len(rows)} rows, too few to fit")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise FitError(f"{path}: a value is not finite")
+    return table
+
+
+def _solve(frequency, response, order):
+    # Frequency scaled to the middle of the band, for conditioning
+    reference = math.sqrt(frequency.min() * frequency.max())
+    s = 1j * frequency / reference
+    # N(s)/H(s) = (a0 + a1 s + a2 s^2) / k, linear in the a's
+    target = s**order / response
+    basis = np.stack([np.ones_like(s), s, s**2], axis=1)
+    rows = np.concatenate([basis.real, basis.imag])
+    values = np.concatenate([target.real, target.imag])
+    weights = 1.0 / np.abs(np.concatenate([target, target]))
+    coefficients, *_ = np.linalg.lstsq(rows * weights[:, None], values * weights, rcond=None)
+    # An inverting response turns every coefficient round
+    a0, a1, a2 = coefficients * np.sign(coefficients[2])
+    if a0 <= 0 or a2 <= 0 or a1 == 0:
+        raise FitError(f"no second-order fit (a0={a0:.3g}, a1={a1:.3g}, a2={a2:.3g})")
+    w0 = math.sqrt(a0 / a2)
+    q = w0 * a2 / a1
+    return w0 * reference, q
+
+
+def fit_biquad(frequency, response, kind, band=3.0):
+    """Return (f0, Q) from complex response samples."""
+    if kind not in NUMERATOR_ORDER:
+        raise FitError(f"unknown response kind {kind!r}")
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.shape != response.shape or frequency.size < 3:
+        raise FitError("need at least three points of frequency and response")
+    if np.any(response == 0):
+        raise FitError("a response sample is zero")
+    order = NUMERATOR_ORDER[kind]
+    f0, q = _solve(frequency, response, order)
+    for _ in range(2):
+        window = (frequency > f0 / band) & (frequency < f0 * band)
+        if window.sum() < 3:
+            break
+        f0, q = _solve(frequency[window], response[window], order)
+    return f0, q
+
+
+def tone_phasors(time, signal, tones, periods_of_base):
+    """Complex amplitude of each tone over the last whole base periods of a record."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time is not increasing")
+    base = min(tones)
+    if any(abs(tone / base - round(tone / base)) > 1e-6 for tone in tones):
+        raise FitError("every tone must be a whole multiple of the lowest")
+    span = periods_of_base / base
+    if time[-1] - time[0] < span * 0.999:
+        raise FitError(f"record of {time[-1] - time[0]:.3g} s is shorter than {span:.3g} s")
+    points = 4096 * periods_of_base
+    uniform = np.linspace(time[-1] - span, time[-1], points, endpoint=False)
+    samples = np.interp(uniform, time, signal)
+    return np.array([2 * np.mean(samples * np.exp(-2j * np.pi * tone * uniform)) for tone in tones])
+
+
+def transient_response(table, tones, periods_of_base=1):
+    """Response out/in at each tone from columns time, vin, time, vout."""
+    time, vin, vout = table[:, 0], table[:, 1], table[:, 3]
+    source = tone_phasors(time, vin, tones, periods_of_base)
+    output = tone_phasors(time, vout, tones, periods_of_base)
+    if np.any(np.abs(source) < 1e-9):
+        raise FitError("a tone is missing from the input")
+    return output / source
+
+
+def ac_response(table):
+    """Complex response from columns frequency, real, imaginary (ngspice wrdata of one complex vector)."""
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def farther_from(values, target):
+    """The value farthest from the target, either side."""
+    values = list(values)
+    if not values:
+        raise FitError("no values to choose from")
+    return max(values, key=lambda value: abs(value - target))
+
+
+def gain_at(frequency, response, point):
+    """Magnitude at a frequency that must be one of the samples, within 1%."""
+    index = int(np.argmin(np.abs(frequency - point)))
+    if abs(frequency[index] / point - 1) > 0.01:
+        raise FitError(f"no sample at {point:.4g} Hz")
+    if response[index] == 0:
+        raise FitError(f"the gain at {point:.4g} Hz is zero")
+    return abs(response[index])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fit f0 and Q of a biquad")
+    parser.add_argument("source", choices=["ac", "tran"])
+    parser.add_argument("data", type=Path)
+    parser.add_argument("--kind", choices=sorted(NUMERATOR_ORDER), default="lp")
+    parser.add_argument("--tones", help="tone frequencies in Hz, comma separated (tran)")
+    parser.add_argument("--periods", type=int, default=1, help="whole periods of the lowest tone to analyse (tran)")
+    parser.add_argument("--prefix", default="", help="text put before each printed name")
+    parser.add_argument("--rejection", nargs=2, type=float, metavar=("PASS_HZ", "STOP_HZ"),
+                        help="also print the gain at PASS over the gain at STOP, in dB")
+    args = parser.parse_args(argv)
+    try:
+        if args.source == "ac":
+            frequency, response = ac_response(read_table(args.data, 3))
+        else:
+            if not args.tones:
+                raise FitError("--tones is needed with tran")
+            frequency = np.array([float(word) for word in args.tones.split(",")])
+            response = transient_response(read_table(args.data, 4), frequency, args.periods)
+        f0, q = fit_biquad(frequency, response, args.kind)
+        print(f"{args.prefix}f0_mhz = {f0 / 1e6:.6g}")
+        print(f"{args.prefix}q = {q:.6g}")
+        if args.rejection:
+            gains = [gain_at(frequency, response, point) for point in args.rejection]
+            print(f"{args.prefix}rejection_db = {20 * math.log10(gains[0] / gains[1]):.6g}")
+    except FitError as error:
+        print(f"fit: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
