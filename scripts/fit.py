@@ -13,6 +13,7 @@ the refined f0.
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -141,31 +142,51 @@ def gain_at(frequency, response, point):
     return abs(response[index])
 
 
+def parse_record(word):
+    """SOURCE:LABEL=FILE, with SOURCE ac or tran and LABEL possibly empty."""
+    match = re.fullmatch(r"(ac|tran):(\w*)=(.+)", word)
+    if not match:
+        raise FitError(f"'{word}' is not SOURCE:LABEL=FILE with SOURCE ac or tran")
+    return match[1], match[2], Path(match[3])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit f0 and Q of a biquad")
-    parser.add_argument("source", choices=["ac", "tran"])
-    parser.add_argument("data", type=Path)
+    parser.add_argument("records", nargs="+", metavar="SOURCE:LABEL=FILE",
+                        help="ac data (frequency, real, imaginary) or a transient (time, vin, time, vout)")
     parser.add_argument("--kind", choices=sorted(NUMERATOR_ORDER), default="lp")
-    parser.add_argument("--tones", help="tone frequencies in Hz, comma separated (tran)")
-    parser.add_argument("--periods", type=int, default=1, help="whole periods of the lowest tone to analyse (tran)")
-    parser.add_argument("--prefix", default="", help="text put before each printed name")
+    parser.add_argument("--tones", help="tone frequencies in Hz, comma separated, for tran records")
+    parser.add_argument("--periods", type=int, default=1, help="whole periods of the lowest tone to analyse")
     parser.add_argument("--rejection", nargs=2, type=float, metavar=("PASS_HZ", "STOP_HZ"),
-                        help="also print the gain at PASS over the gain at STOP, in dB")
+                        help="also print the gain at PASS over the gain at STOP, in dB, for each record")
+    parser.add_argument("--q-farthest-from", type=float, metavar="TARGET",
+                        help="also print q, the fitted Q farthest from TARGET over the records")
+    parser.add_argument("--f0-spread", action="store_true",
+                        help="also print f0_shift_pct, the spread (max - min) / min of f0 over the records")
     args = parser.parse_args(argv)
     try:
-        if args.source == "ac":
-            frequency, response = ac_response(read_table(args.data, 3))
-        else:
-            if not args.tones:
-                raise FitError("--tones is needed with tran")
-            frequency = np.array([float(word) for word in args.tones.split(",")])
-            response = transient_response(read_table(args.data, 4), frequency, args.periods)
-        f0, q = fit_biquad(frequency, response, args.kind)
-        print(f"{args.prefix}f0_mhz = {f0 / 1e6:.6g}")
-        print(f"{args.prefix}q = {q:.6g}")
-        if args.rejection:
-            gains = [gain_at(frequency, response, point) for point in args.rejection]
-            print(f"{args.prefix}rejection_db = {20 * math.log10(gains[0] / gains[1]):.6g}")
+        fits = []
+        for source, label, path in map(parse_record, args.records):
+            if source == "ac":
+                frequency, response = ac_response(read_table(path, 3))
+            else:
+                if not args.tones:
+                    raise FitError("--tones is needed with a tran record")
+                frequency = np.array([float(word) for word in args.tones.split(",")])
+                response = transient_response(read_table(path, 4), frequency, args.periods)
+            f0, q = fit_biquad(frequency, response, args.kind)
+            infix = f"_{label}" if label else ""
+            print(f"f0{infix}_mhz = {f0 / 1e6:.6g}")
+            print(f"q{infix} = {q:.6g}")
+            if args.rejection:
+                passed, stopped = (gain_at(frequency, response, point) for point in args.rejection)
+                print(f"rejection{infix}_db = {20 * math.log10(passed / stopped):.6g}")
+            fits.append((f0, q))
+        if args.q_farthest_from is not None:
+            print(f"q = {farther_from([q for _, q in fits], args.q_farthest_from):.6g}")
+        if args.f0_spread:
+            values = [f0 for f0, _ in fits]
+            print(f"f0_shift_pct = {100 * (max(values) - min(values)) / min(values):.6g}")
     except FitError as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1

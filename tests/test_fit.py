@@ -94,15 +94,51 @@ def test_command_line_ac(tmp_path):
     response = biquad(FREQUENCY, 0.8e6, 2.0, "bp")
     path = tmp_path / "ac.txt"
     np.savetxt(path, np.stack([FREQUENCY, response.real, response.imag], axis=1))
-    done = run_script("ac", path, "--kind", "bp", "--prefix", "mid_")
+    done = run_script(f"ac:mid={path}", "--kind", "bp")
     assert done.returncode == 0, done.stderr
     values = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(values["mid_f0_mhz"]) == pytest.approx(0.8, rel=1e-3)
-    assert float(values["mid_q"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(values["f0_mid_mhz"]) == pytest.approx(0.8, rel=1e-3)
+    assert float(values["q_mid"]) == pytest.approx(2.0, rel=1e-3)
+
+
+def write_bp(folder, name, f0, q):
+    response = biquad(FREQUENCY, f0, q, "bp")
+    path = folder / name
+    np.savetxt(path, np.stack([FREQUENCY, response.real, response.imag], axis=1))
+    return path
+
+
+@pytest.mark.parametrize("first, second", [((1.0e6, 0.9), (1.02e6, 1.2)), ((1.02e6, 1.2), (1.0e6, 0.9))])
+def test_command_line_worst_q_and_spread_in_both_orders(tmp_path, first, second):
+    paths = [write_bp(tmp_path, f"r{index}.txt", *values) for index, values in enumerate((first, second))]
+    done = run_script(*(f"ac:r{index}={path}" for index, path in enumerate(paths)), "--kind", "bp",
+                      "--q-farthest-from", "1", "--f0-spread")
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(values["q"]) == pytest.approx(1.2, rel=1e-3)
+    assert float(values["f0_shift_pct"]) == pytest.approx(2.0, rel=1e-2)
+
+
+def test_command_line_rejection(tmp_path):
+    tones = np.array([1, 3, 5, 7, 9, 11, 13, 16, 20, 30, 100]) * 100e3
+    time = np.linspace(0, 20e-6, 40001)
+    response = biquad(tones, 1.0e6, 0.707, "lp")
+    vin = sum(0.01 * np.cos(2 * np.pi * tone * time) for tone in tones)
+    vout = sum(0.01 * abs(h) * np.cos(2 * np.pi * tone * time + np.angle(h)) for tone, h in zip(tones, response))
+    path = tmp_path / "tran.txt"
+    np.savetxt(path, np.stack([time, vin, time, vout], axis=1))
+    done = run_script(f"tran:={path}", "--tones", ",".join(str(tone) for tone in tones), "--rejection", "1e5", "1e7")
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(values["f0_mhz"]) == pytest.approx(1.0, rel=2e-3)
+    # second order, so ten times f0 is 40 dB down
+    expected = 20 * math.log10(abs(response[0]) / abs(response[-1]))
+    assert float(values["rejection_db"]) == pytest.approx(expected, abs=0.05)
+    assert expected == pytest.approx(40.0, abs=0.5)
 
 
 def test_command_line_missing_file(tmp_path):
-    done = run_script("ac", tmp_path / "absent.txt")
+    done = run_script(f"ac:={tmp_path / 'absent.txt'}")
     assert done.returncode != 0
     assert "no such file" in done.stderr
 
@@ -110,6 +146,12 @@ def test_command_line_missing_file(tmp_path):
 def test_command_line_garbled_file(tmp_path):
     path = tmp_path / "ac.txt"
     path.write_text("1e5 0.5 0.1\n" * 10 + "2e5 nan? 0.1\n")
-    done = run_script("ac", path)
+    done = run_script(f"ac:={path}")
     assert done.returncode != 0
     assert "not a number" in done.stderr
+
+
+def test_command_line_malformed_record():
+    done = run_script("ac-lowest.txt")
+    assert done.returncode != 0
+    assert "SOURCE:LABEL=FILE" in done.stderr
