@@ -42,9 +42,7 @@ def resistance(width, length):
 
 def length_for(width, ohms):
     """Length on the layout grid that gives the resistance at tt."""
-    head = resistance(width, 0.0) - resistance(width, 0.0) + HEAD_SHEET / (effective_width(width) + 0.1558)
     per_um = resistance(width, 1.0) - resistance(width, 0.0)
-    length = (ohms - head) / per_um - 0.247 + 0.247
     length = (ohms - resistance(width, 0.0)) / per_um
     return round(length / GRID) * GRID
 
@@ -77,7 +75,7 @@ def mos(name, drain, gate, source, body, model, width, length):
 
 def banner(name, text):
     rule = "* " + "=" * 78
-    return [rule, f"* {name:<20}{text}", rule, ""]
+    return [rule, f"* {name}   {text}", rule, ""]
 
 
 def section(title):
@@ -89,7 +87,7 @@ def resistor_lines(segments, width, prefix, substrate):
     lines = []
     for index, (top, bottom, length) in enumerate(segments):
         model = f"sky130_fd_pr__res_high_po_{width_code(width)}"
-        lines.append(f"X{prefix}{index:<4} {top:<7} {bottom:<7} {substrate:<4} {model:<32} L={length:g}")
+        lines.append(f"{'X' + prefix + str(index):<10} {top:<7} {bottom:<7} {substrate:<4} {model:<32} L={length:g}")
     return lines
 
 
@@ -114,16 +112,16 @@ def tree_lines(taps, bits, output):
             lines.append(mos(f"XMNH{tag}", joined, select, high, "VSS", NFET, TG_NMOS_W, 0.15))
             upper.append(joined)
         nodes = upper
-        if level >= bits - 3:
-            lines.append("")
+        lines.append("")
     return lines
 
 
 def wire_loads(bits, output):
-    lines = [f"CwTAP      {output:<7} VSS     20f"]
+    lines = [f"{'CwTAP':<10} {output:<7} {'VSS':<7} 20f"]
     for level in range(bits - 2, bits):
         for index in range(2 ** (bits - level)):
-            lines.append(f"Cwl{level}_{index:<4} l{level}_{index:<4} VSS     20f")
+            node = f"l{level}_{index}"
+            lines.append(f"{'Cw' + node:<10} {node:<7} {'VSS':<7} 20f")
     return lines
 
 
@@ -195,7 +193,7 @@ def q_netlist():
               "* Whole units keep every ratio free of the head resistance and its own corner shift"]
     lines += resistor_lines(segments, Q_WIDTH, "R", "VSS") + [""]
     lines += section("Tap selection tree")
-    lines += tree_lines(taps[::-1][::-1][::-1][::-1][::-1] and list(reversed(taps)), 4, "TAP")
+    lines += tree_lines(taps, 4, "TAP")
     lines += section("Wire loads")
     lines += wire_loads(4, "TAP") + ["", ".ends tolvan_dac_q", ""]
     return "\n".join(lines)

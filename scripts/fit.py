@@ -132,6 +132,15 @@ def farther_from(values, target):
     return max(values, key=lambda value: abs(value - target))
 
 
+def largest_shift(fits, reference):
+    """Largest magnitude of the f0 shift, in percent, of the other fits from the reference fit."""
+    found = [f0 for label, f0, _ in fits if label == reference]
+    others = [f0 for label, f0, _ in fits if label != reference]
+    if len(found) != 1 or not others:
+        raise FitError(f"need one record labelled {reference} and at least one other")
+    return max(100 * abs(f0 / found[0] - 1) for f0 in others)
+
+
 def gain_at(frequency, response, point):
     """Magnitude at a frequency that must be one of the samples, within 1%."""
     index = int(np.argmin(np.abs(frequency - point)))
@@ -161,6 +170,8 @@ def main(argv=None):
                         help="also print the gain at PASS over the gain at STOP, in dB, for each record")
     parser.add_argument("--q-farthest-from", type=float, metavar="TARGET",
                         help="also print q, the fitted Q farthest from TARGET over the records")
+    parser.add_argument("--f0-shift-from", metavar="LABEL",
+                        help="also print f0_shift_pct, the largest shift of f0 from that record's, magnitude")
     parser.add_argument("--f0-spread", action="store_true",
                         help="also print f0_shift_pct, the spread (max - min) / min of f0 over the records")
     args = parser.parse_args(argv)
@@ -181,11 +192,13 @@ def main(argv=None):
             if args.rejection:
                 passed, stopped = (gain_at(frequency, response, point) for point in args.rejection)
                 print(f"rejection{infix}_db = {20 * math.log10(passed / stopped):.6g}")
-            fits.append((f0, q))
+            fits.append((label, f0, q))
         if args.q_farthest_from is not None:
-            print(f"q = {farther_from([q for _, q in fits], args.q_farthest_from):.6g}")
+            print(f"q = {farther_from([q for _, _, q in fits], args.q_farthest_from):.6g}")
+        if args.f0_shift_from is not None:
+            print(f"f0_shift_pct = {largest_shift(fits, args.f0_shift_from):.6g}")
         if args.f0_spread:
-            values = [f0 for f0, _ in fits]
+            values = [f0 for _, f0, _ in fits]
             print(f"f0_shift_pct = {100 * (max(values) - min(values)) / min(values):.6g}")
     except FitError as error:
         print(f"fit: {error}", file=sys.stderr)

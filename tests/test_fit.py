@@ -155,3 +155,18 @@ def test_command_line_malformed_record():
     done = run_script("ac-lowest.txt")
     assert done.returncode != 0
     assert "SOURCE:LABEL=FILE" in done.stderr
+
+
+@pytest.mark.parametrize("sample", [0.95e6, 1.05e6])
+def test_command_line_shift_either_side(tmp_path, sample):
+    nominal = write_bp(tmp_path, "nominal.txt", 1.0e6, 0.707)
+    shifted = write_bp(tmp_path, "sample.txt", sample, 0.707)
+    done = run_script(f"ac:sample={shifted}", f"ac:nominal={nominal}", "--kind", "bp", "--f0-shift-from", "nominal")
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(values["f0_shift_pct"]) == pytest.approx(5.0, rel=1e-3)
+
+
+def test_shift_needs_its_reference():
+    with pytest.raises(fit.FitError):
+        fit.largest_shift([("sample", 1e6, 1.0)], "nominal")

@@ -1,0 +1,50 @@
+Tolvan notch depth near f0
+
+* ------------------------------------------------------------------------------
+* Include
+* ------------------------------------------------------------------------------
+
+.include ../spice/tolvan.spice
+.include ../spice/tolvan_core.spice
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+
+.param mode=3 f0code=16 qcode=7
+.include pins.inc
+
+* ------------------------------------------------------------------------------
+* Supply, source and load
+* ------------------------------------------------------------------------------
+
+Vdd     vdd  0    {vdd}
+Vsrc    src  vcm  dc 0 ac 1
+Rsrc    src  in   50
+Cload   out  0    2p
+Rload   out  vcm  50k
+
+* ------------------------------------------------------------------------------
+* DUT
+* ------------------------------------------------------------------------------
+
+Xdut    in out vcm en mode_2 mode_1 mode_0 f0_4 f0_3 f0_2 f0_1 f0_0 q_3 q_2 q_1 q_0
++       vdd 0  tolvan
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+
+.ac dec 2000 10k 10meg
+
+.meas ac pass_db   find vdb(out,vcm) at=10k
+.meas ac floor_db  min  vdb(out,vcm) from=0.5meg to=2meg
+.meas ac notch_mhz when vdb(out,vcm)=floor_db from=0.5meg to=2meg
+.meas ac depth_db  param='pass_db-floor_db'
+
+.control
+save v(out) v(vcm)
+run
+.endc
+
+.end
