@@ -1,0 +1,61 @@
+# ==============================================================================
+# Makefile   Build, simulate and sign off Tolvan
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CORNER  ?= tt_1v80_27
+KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+CONFIGS = $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build ctrl test check typical corners crossings clean
+
+# ------------------------------------------------------------------------------
+# Whole circuit at typical
+# ------------------------------------------------------------------------------
+
+all: typical
+
+typical: build
+	$(SIGNOFF) sim signoff/tolvan.toml lp_tran lp_ac supply --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Logic as kit cells
+# ------------------------------------------------------------------------------
+
+build: ctrl
+
+ctrl: build/tolvan_ctrl.spice
+
+build/ctrl/tolvan_ctrl.json: rtl/tolvan_ctrl.sv scripts/ctrl_synth.tcl
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/synth.log -c scripts/ctrl_synth.tcl
+
+build/tolvan_ctrl.spice: build/ctrl/tolvan_ctrl.json scripts/ctrl_netlist.py
+	$(PYTHON) scripts/ctrl_netlist.py $< $(KIT_SPICE) $@
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: build test
+	@for config in $(SIGNOFF_CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Longer runs, outside CI
+# ------------------------------------------------------------------------------
+
+corners: build
+	$(SIGNOFF) sim signoff/tolvan.toml lp_ac lp_tran thd bp_q loops startup \
+	    --corner tt_1v80_27,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,ff_1v98_85
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+Tolvan band-pass ring-down at Q code 15, lowest, middle and highest f0 codes
+
+* ------------------------------------------------------------------------------
+* Include
+* ------------------------------------------------------------------------------
+
+.include ../spice/tolvan.spice
+.include ../spice/tolvan_core.spice
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+
+.param mode=2 f0code=0 qcode=15
+.include pins.inc
+
+* ------------------------------------------------------------------------------
+* Supply, source and load
+* ------------------------------------------------------------------------------
+
+Vdd     vdd  0    {vdd}
+* 40 mV step once the operating point has settled
+Vsrc    src  vcm  pwl(0 0 2u 0 2.01u 40m)
+Rsrc    src  in   50
+Cload   out  0    2p
+Rload   out  vcm  50k
+
+* ------------------------------------------------------------------------------
+* DUT
+* ------------------------------------------------------------------------------
+
+Xdut    in out vcm en mode_2 mode_1 mode_0 f0_4 f0_3 f0_2 f0_1 f0_0 q_3 q_2 q_1 q_0
++       vdd 0  tolvan
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+
+.control
+save v(vcm) v(out)
+tran 5n 27u 0 5n
+let vout = v(out) - v(vcm)
+wrdata ringdown_c0.txt vout
+
+alterparam f0code = 16
+reset
+tran 5n 27u 0 5n
+let vout = v(out) - v(vcm)
+wrdata ringdown_c16.txt vout
+
+alterparam f0code = 31
+reset
+tran 5n 27u 0 5n
+let vout = v(out) - v(vcm)
+wrdata ringdown_c31.txt vout
+.endc
+
+.end

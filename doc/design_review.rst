@@ -1,0 +1,118 @@
+=====================
+Tolvan design review
+=====================
+
+1 Findings
+==========
+
+The plan was reviewed before design work against the specification alone, by
+hand calculation and without simulation. The findings below are the failing
+cases found, with the fix taken into the plan and the bench or row that must
+show the fix. Figures in the failing cases are the review's estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - OTRA inputs of 1.5 kOhm common-mode resistance move with the pair
+       common-mode current. Band-pass Q code 7 gives Q of 2.2 to 3.5, the
+       notch falls to 1 to 14 dB, and Q code 15 oscillates.
+     - Blocking
+     - Regulated common-gate inputs, 50 Ohm or less up to 3 MHz at every
+       corner.
+     - Bench otra (rin_cm_1mhz_ohm, rin_cm_3mhz_ohm); rows q_bp,
+       notch_depth, q_sweep_f0, thd_1v62
+   * - DR2
+     - A pair opened by VA = VB still conducts. In LP mode IN sees about
+       470 Ohm with a square-law term, HD2 of -29 dBc at IN.
+     - Blocking
+     - Both gates of an opened pair go to VSS.
+     - tolvan_modesw in every whole-circuit bench; rows thd_1v62,
+       main_rejection, notch_depth
+   * - DR3
+     - A 200 Ohm source at IN gives -42 to -44 dBc, because the pairs draw a
+       nonlinear common-mode current from IN.
+     - Margin
+     - IN is specified for a source of 50 Ohm or less, and every bench
+       drives IN through 50 Ohm.
+     - Row thd_1v62; datasheet operating conditions
+   * - DR4
+     - Cp equal to Cc cancels the dominant pole of the OTRA2 loop, which is
+       left with 4 to 9 degrees at ff_1v98_m40, code 31.
+     - Blocking
+     - Cp is about 0.3 to 0.5 Cc, set on the loop bench.
+     - Row otra_phase_margin at every corner; row q_bp
+   * - DR5
+     - A class-A output of 60 uA can't source the pair current of OTRA1,
+       164 uA peak at ss_1v62_m40 for 200 mVpp.
+     - Blocking
+     - Class-AB output, or class A at 1.5 times the peak.
+     - Rows thd_1v62 and supply_current
+   * - DR6
+     - Constant-gm branches fall to 0.5 to 0.6 of typical at
+       ss_1v62_m40, below the common-mode current they carry.
+     - Blocking
+     - Every branch is sized at ss_1v62_m40.
+     - Bench otra (branch currents at every corner); rows supply_current,
+       thd_1v62
+   * - DR7
+     - The LP node swings Vin/Q below f0 and leaves 8 mV of triode margin at
+       ss_1v62_m40.
+     - Margin
+     - R3 is four times R2 and R5, so the LP node swings Vin/(2Q).
+     - Benches lp_tran and thd print the swing of every filter node
+   * - DR8
+     - VA - VB of 69 mV at the mismatch condition, shared buffer offsets
+       averaged, IDAC missing: sigma(f0)/f0 of 3.6%.
+     - Risk
+     - F unit W/L of 1.4, so VA - VB is about 0.12 V; IDAC and bias in the
+       budget.
+     - Row f0_mismatch; bench mismatch prints each sample's f0
+   * - DR9
+     - An on pair is about 4.9 times noisier than a resistor, and the CG
+       sources reach OUT: 368 uVrms against 150 uVrms planned.
+     - Stretch
+     - DR1, DR2 and DR8 with degenerated CG sources; budget now 210 uVrms.
+     - Row noise_stretch
+   * - DR10
+     - About 250 AC runs and 26 transients take 98 to 136 minutes on 2 cores.
+     - Schedule
+     - One ngspice process a corner steps loops, modes and codes with
+       alterparam.
+     - Bench run times in the README; CI wall time
+   * - DR11
+     - At ff_1v98_m40, F0 = 0 and Q = 15, VAQ - VB is about 2.5 mV against
+       an offset sigma of 1.4 mV, so about 4% of dies oscillate.
+     - Lesser
+     - VAQ - VB never below 10 mV.
+     - Run of BP at F0 = 0, Q = 15, ff_1v98_m40 with 40 samples, outside CI
+   * - DR12
+     - The reference buffer input pair needs its drains at 0.95 V or more at
+       ss_1v62_85 with VA = 1.52 V, above a PMOS diode load.
+     - Lesser
+     - Folded or low-threshold first-stage load.
+     - Bench buffer at ss_1v62_85 with 1.52 V in; row buffer_phase_margin
+   * - DR13
+     - At f0 the AP band-pass node reaches twice the input and the HP
+       low-pass node Q times the input.
+     - Lesser
+     - The largest input is given per mode.
+     - Datasheet table of the largest input
+   * - DR14
+     - The OTRA1 and OTRA3 loops cross near 180 to 400 MHz with 33 to 50
+       degrees, since C1 is about 19 Cc and each input carries 0.9 pF.
+     - Lesser
+     - None in the plan; the loop bench covers all three loops.
+     - Row otra_phase_margin
+   * - DR15
+     - The threshold estimates at ss_1v62_85 and ff_1v98_m40 used the wrong
+       temperature coefficient.
+     - Lesser
+     - Table updated.
+     - Headroom printed by the block benches

@@ -1,0 +1,97 @@
+* ==============================================================================
+* tolvan_bias.spice   Constant-gm reference, start-up and replica bias lines
+* ==============================================================================
+
+.subckt tolvan_bias PD VCM VBREF IDAC VCG VBN VBP VDD VSS
+
+* ------------------------------------------------------------------------------
+* Power-down inverter
+* ------------------------------------------------------------------------------
+
+XMpdi  pdb   PD    VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMndi  pdb   PD    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* Beta multiplier
+* ------------------------------------------------------------------------------
+
+* K = 4, so IREF = 1 / (2 un Cox (W/L) R^2), 10 uA at tt with XRs near 20 kOhm
+XMn1   ny    ny    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMn2   nx    ny    ns    VSS  sky130_fd_pr__nfet_01v8_lvt  w=16   l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRs    ns    VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=44
+XMp1   nx    nx    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=8    l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp2   ny    nx    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=8    l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+
+* nst is held high by a weak pull-up until ny rises, and XMs1 pulls current
+* from the PMOS diode into the NMOS diode. Once running, nst sits near VSS
+* and XMs1 has a negative gate-source voltage.
+XMs1   nx    nst   ny    VSS  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMs2   nst   PD    VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=8    ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMs3   nst   ny    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2    l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* ------------------------------------------------------------------------------
+* Power-down clamps
+* ------------------------------------------------------------------------------
+
+XMc1   nst   PD    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMc2   ny    PD    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMc3   nx    pdb   VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMc4   VBN   PD    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMc5   VBP   pdb   VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMc6   VCG   pdb   VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMc7   ni    pdb   VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* ------------------------------------------------------------------------------
+* VBN and VBP diodes
+* ------------------------------------------------------------------------------
+
+XMp3   VBN   nx    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=8    l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMbn   VBN   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMn3   VBP   ny    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMbp   VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8      w=8    l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ------------------------------------------------------------------------------
+* IDAC output
+* ------------------------------------------------------------------------------
+
+* L=4 for output resistance, low threshold so the output stays in
+* saturation up to VDD - 0.2 V at ss
+XMn4   ni    ny    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMpi   ni    ni    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMpo   IDAC  ni    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ------------------------------------------------------------------------------
+* VBREF replica
+* ------------------------------------------------------------------------------
+
+* VBREF = VCM + Vgs of a pair-type device + IREF-scaled margin across XRm
+XMpr   VBREF VBP   VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRm    VBREF nrg   VSS        sky130_fd_pr__res_high_po_0p35 l=120
+XMrg   nrg   nrg   VCM   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* ------------------------------------------------------------------------------
+* VCG booster replica
+* ------------------------------------------------------------------------------
+
+* One half of an OTRA booster and its load, with the gate at VCM. XMrf closes
+* a loop on VCG that holds nrd near the booster drain voltage in the OTRA, so
+* drain-induced threshold shifts cancel. XCrd sets the dominant pole.
+XMrb   nrd   VCM   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=5    l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMrl   nrd   VCG   VDD   VDD  sky130_fd_pr__pfet_01v8      w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMrf   VDD   nrd   VCG   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=2    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrs   VCG   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XCrd   nrd   VSS              sky130_fd_pr__cap_mim_m3_1   w=25   l=25
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+Cwvbn  VBN   VSS   20f
+Cwvbp  VBP   VSS   20f
+Cwvcg  VCG   VSS   20f
+
+.ends tolvan_bias
