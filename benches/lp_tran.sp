@@ -49,21 +49,19 @@ Xdut    in out vcm en mode_2 mode_1 mode_0 f0_4 f0_3 f0_2 f0_1 f0_0 q_3 q_2 q_1 
 * Analysis
 * ------------------------------------------------------------------------------
 
-.tran 5n 50u 0 5n uic
-
-.meas tran vcm_v      avg v(vcm)                 from=40u to=50u
-.meas tran out_pp     pp  v(out)                 from=40u to=50u
-.meas tran bpo_pp     pp  v(xdut.xcore.bpo)      from=40u to=50u
-.meas tran lpo_pp     pp  v(xdut.xcore.lpo)      from=40u to=50u
-.meas tran out_dc     avg par('v(out)-v(vcm)')   from=40u to=50u
-.meas tran out_pp_mv  param='1000*out_pp'
-.meas tran bpo_pp_mv  param='1000*bpo_pp'
-.meas tran lpo_pp_mv  param='1000*lpo_pp'
-.meas tran out_dc_mv  param='1000*out_dc'
-
 .control
+set num_threads=1
 save v(src) v(vcm) v(out) v(xdut.xcore.bpo) v(xdut.xcore.lpo)
-run
+tran 5n 50u 0 5n uic
+meas tran out_pp pp v(out)            from=40u to=50u
+meas tran bpo_pp pp v(xdut.xcore.bpo) from=40u to=50u
+meas tran lpo_pp pp v(xdut.xcore.lpo) from=40u to=50u
+let out_pp_mv = 1000*out_pp
+let bpo_pp_mv = 1000*bpo_pp
+let lpo_pp_mv = 1000*lpo_pp
+echo "out_pp_mv = $&out_pp_mv"
+echo "bpo_pp_mv = $&bpo_pp_mv"
+echo "lpo_pp_mv = $&lpo_pp_mv"
 let vin = v(src) - v(vcm)
 let vout = v(out) - v(vcm)
 wrdata lp_tran.txt vin vout

@@ -35,16 +35,18 @@ Xdut    in out vcm en mode_2 mode_1 mode_0 f0_4 f0_3 f0_2 f0_1 f0_0 q_3 q_2 q_1 
 * Analysis
 * ------------------------------------------------------------------------------
 
-.ac dec 2000 10k 10meg
-
-.meas ac pass_db   find vdb(out,vcm) at=10k
-.meas ac floor_db  min  vdb(out,vcm) from=0.5meg to=2meg
-.meas ac notch_mhz when vdb(out,vcm)=floor_db from=0.5meg to=2meg
-.meas ac depth_db  param='pass_db-floor_db'
-
 .control
-save v(out) v(vcm)
-run
+set num_threads=1
+save v(out) v(vcm) v(src)
+ac dec 200 10k 10meg
+let gain_db = db((v(out) - v(vcm))/(v(src) - v(vcm)))
+meas ac pass_db   find gain_db at=10k
+meas ac floor_db  min gain_db from=0.5meg to=2meg
+meas ac notch_f   min_at gain_db from=0.5meg to=2meg
+let depth_db = pass_db - floor_db
+let notch_mhz = notch_f/1e6
+echo "depth_db = $&depth_db"
+echo "notch_mhz = $&notch_mhz"
 .endc
 
 .end

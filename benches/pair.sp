@@ -1,5 +1,9 @@
 Tolvan pair conductance, linearity and gate capacitance
 
+* ==============================================================================
+* pair.sp   MOS-C pair conductance, linearity and gate load
+* ==============================================================================
+
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------
@@ -23,7 +27,7 @@ Vcm    vcm   0     {vcm}
 
 * VB replica: lvt device of the pair size at 1 uA, source at VCM, plus margin
 Irep   vdd   rep   1u
-XMrep  rep   rep   vcm  0  sky130_fd_pr__nfet_01v8_lvt  W=3.3  L=4.7  ad=0.957  as=0.957  pd=7.18  ps=7.18
+XMrep  rep   rep   vcm  0  sky130_fd_pr__nfet_01v8_lvt  W=4  L=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 Vmarg  vb    rep   {margin}
 
 * Gate A line, swept against VB
@@ -61,7 +65,7 @@ X4     d4    p4    n4    ga4   vb    0    tolvan_pair
 * ------------------------------------------------------------------------------
 
 .control
-set noaskquit
+set num_threads=1
 
 * conductance of one pair against VA - VB
 dc Vdva 0 0.4 0.002

@@ -35,15 +35,14 @@ Xdut    in out vcm en mode_2 mode_1 mode_0 f0_4 f0_3 f0_2 f0_1 f0_0 q_3 q_2 q_1 
 * Analysis
 * ------------------------------------------------------------------------------
 
-.tran 20n 40u 0 20n uic
-
-.meas tran idd     avg i(vdd)      from=30u to=40u
-.meas tran idd_ma  param='-1000*idd'
-.meas tran vcm_v   avg v(vcm)      from=30u to=40u
-
 .control
+set num_threads=1
 save i(vdd) v(vcm)
-run
+tran 20n 40u 0 20n uic
+meas tran idd    avg i(vdd) from=30u to=40u
+meas tran vcm_v  avg v(vcm) from=30u to=40u
+let idd_ma = -1000*idd
+echo "idd_ma = $&idd_ma"
 .endc
 
 .end

@@ -71,6 +71,25 @@ def _solve(frequency, response, order):
     return w0 * reference, q
 
 
+def quarter_turn(frequency, response):
+    """First frequency at which the phase has turned 90 degrees from its lowest-frequency value.
+
+    Every kind of section turns exactly a quarter turn at f0, so this starts the
+    fit near f0 without letting a feedthrough far above the band pull the first
+    solve away.
+    """
+    order = np.argsort(frequency)
+    frequency = frequency[order]
+    phase = np.unwrap(np.angle(response[order]))
+    turned = np.abs(phase - phase[0])
+    above = np.nonzero(turned >= math.pi / 2)[0]
+    if above.size == 0 or above[0] == 0:
+        return None
+    index = above[0]
+    share = (math.pi / 2 - turned[index - 1]) / (turned[index] - turned[index - 1])
+    return math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
+
+
 def fit_biquad(frequency, response, kind, band=3.0):
     """Return (f0, Q) from complex response samples."""
     if kind not in NUMERATOR_ORDER:
@@ -82,12 +101,17 @@ def fit_biquad(frequency, response, kind, band=3.0):
     if np.any(response == 0):
         raise FitError("a response sample is zero")
     order = NUMERATOR_ORDER[kind]
-    f0, q = _solve(frequency, response, order)
-    for _ in range(2):
+    f0 = quarter_turn(frequency, response)
+    if f0 is None:
+        f0, q = _solve(frequency, response, order)
+    q = None
+    for _ in range(3):
         window = (frequency > f0 / band) & (frequency < f0 * band)
         if window.sum() < 3:
             break
         f0, q = _solve(frequency[window], response[window], order)
+    if q is None:
+        f0, q = _solve(frequency, response, order)
     return f0, q
 
 

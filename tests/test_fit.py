@@ -52,6 +52,20 @@ def test_extra_pole_moves_fit_little():
     assert found_q == pytest.approx(1.0, rel=0.03)
 
 
+def test_feedthrough_far_above_the_band_leaves_the_fit():
+    # a coupling path that rises as s above the band, as a capacitor round the filter gives
+    s = 2j * np.pi * FREQUENCY
+    response = biquad(FREQUENCY, 0.6e6, 0.65, "lp", gain=-0.7) + s * 3e-10
+    found_f0, found_q = fit.fit_biquad(FREQUENCY, response, "lp")
+    assert found_f0 == pytest.approx(0.6e6, rel=0.03)
+    assert found_q == pytest.approx(0.65, rel=0.05)
+
+
+def test_quarter_turn_starts_near_f0():
+    assert fit.quarter_turn(FREQUENCY, biquad(FREQUENCY, 1.5e6, 0.707, "lp")) == pytest.approx(1.5e6, rel=0.02)
+    assert fit.quarter_turn(FREQUENCY, biquad(FREQUENCY, 0.5e6, 3.0, "hp")) == pytest.approx(0.5e6, rel=0.02)
+
+
 def test_transient_multitone_known_answer():
     tones = np.array([1, 3, 5, 7, 9, 11, 13, 16, 20, 30, 100]) * 100e3
     time = np.linspace(0, 20e-6, 40001)
