@@ -1,7 +1,7 @@
-Tolvan OTRA input resistance, transresistance, currents and output drive
+Tolvan OTRA input resistance, transresistance, loop gain, currents and output drive
 
 * ==============================================================================
-* otra.sp   OTRA block: input resistance, R0, branch currents, drive
+* otra.sp   OTRA block: input resistance, R0, loops, branch currents, drive
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -16,10 +16,12 @@ Tolvan OTRA input resistance, transresistance, currents and output drive
 * Parameters
 * ------------------------------------------------------------------------------
 
-* VA - VB of the middle f0 code, peak pair current at ss_1v62_m40
+* VB comes from a source 0.75 V above VCM rather than from VBREF, so the pair
+* conductance does not depend on the reference. The code 31 tap is 2.38 times
+* the code 16 tap, 0.12 V with 10 uA at tt.
 .param vcm_v={vdd*4/13}
-.param dva=0.12
-.param ipeak=165u
+.param vb_v={vcm_v + 0.75}
+.param tap_ratio=2.38
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -28,21 +30,37 @@ Tolvan OTRA input resistance, transresistance, currents and output drive
 Vdd     vdd     0     {vdd}
 Vddo    vddo    0     {vdd}
 Vcm     vcm     0     {vcm_v}
+Vvb     vb      0     {vb_v}
 Vpd     pd      0     0
 Xbias   pd vcm vbref idac vcg vbn vbp vdd 0  tolvan_bias
-Ridac   idac    vbref 16k
-Vva     va      vbref {dva}
+
+* ------------------------------------------------------------------------------
+* Gate line of the pairs
+* ------------------------------------------------------------------------------
+
+* IDAC through the code 16 string resistance gives VA - VB, so G_F tracks the
+* bias as in the filter. Vsel at 1 selects the code 31 tap, held below the
+* buffer ceiling of VDD - 0.1 V. VAQ of R1 is VA for Q = 0.5, or VB with
+* Vqsel at 1, which leaves a pure integrator.
+XRdac   idac    vb    0   sky130_fd_pr__res_high_po_2p85 l=103.94
+Vsel    sel     0     dc 0
+Vqsel   qsel    0     dc 0
+Bva     va      0     v = min(v(vb) + (1 + (tap_ratio - 1)*v(sel))*(v(idac) - v(vb)), v(vdd) - 0.1)
+Bvaq    vaq     0     v = v(vb) + (1 - v(qsel))*(v(va) - v(vb))
 
 * ------------------------------------------------------------------------------
 * OTRA in filter position: R8 in feedback, R7 from a driven node
 * ------------------------------------------------------------------------------
 
-* Icm injects the common-mode test current into both inputs, Iz loads Z
-Xdut    p  n  z  vcg vbn vbp vddo 0  tolvan_otra
-XR8a    z  p  n  va  vbref 0  tolvan_pair
-XR8b    z  p  n  va  vbref 0  tolvan_pair
-XR7a    drv p n  va  vbref 0  tolvan_pair
-XR7b    drv p n  va  vbref 0  tolvan_pair
+* Icm injects the common-mode test current into both inputs, Iz loads Z.
+* Vlpa and Ilpa form Tian's probe at the output.
+Xdut    p  n  zx  vcg vbn vbp vddo 0  tolvan_otra
+Vlpa    zx      z     dc 0  ac 0
+Ilpa    0       zx    dc 0  ac 0
+XR8a    z  p  n  va  vb  0  tolvan_pair
+XR8b    z  p  n  va  vb  0  tolvan_pair
+XR7a    drv p n  va  vb  0  tolvan_pair
+XR7b    drv p n  va  vb  0  tolvan_pair
 Vdrv    drv     vcm   dc 0
 Cz      z       0     2p
 Icmp    0       p     dc 0  ac 0
@@ -50,15 +68,38 @@ Icmn    0       n     dc 0  ac 0
 Iz      z       vcm   dc 0
 
 * ------------------------------------------------------------------------------
+* OTRA as an integrator: 10.24 pF from Z to N, R1 in feedback
+* ------------------------------------------------------------------------------
+
+Xint    pi ni zix vcg vbn vbp vdd 0  tolvan_otra
+Vlpb    zix     zi    dc 0  ac 0
+Ilpb    0       zix   dc 0  ac 0
+XR1a    zi pi ni vaq vb  0  tolvan_pair
+XR1b    zi pi ni vaq vb  0  tolvan_pair
+XR1c    zi pi ni vaq vb  0  tolvan_pair
+XR1d    zi pi ni vaq vb  0  tolvan_pair
+* Lint holds the DC level when R1 is balanced
+Lint    zi      ni    1e6
+XCia    ni      zi    sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+XCib    ni      zi    sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+XCic    ni      zi    sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+XCid    ni      zi    sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+XCie    ni      zi    sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+XCif    ni      zi    sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+XCig    ni      zi    sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+XCih    ni      zi    sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+
+* ------------------------------------------------------------------------------
 * OTRA with its loop closed only at DC, for R0
 * ------------------------------------------------------------------------------
 
+* 5 kOhm is the R1 and R7 load of OTRA1 at the middle code
 Xol     pol nol zol vcg vbn vbp vdd 0  tolvan_otra
-Lol     zol     nol   1e6
+Lol     zol     nol   1e9
 Cpol    pol     0     1p
 Iol     0       nol   dc 0  ac 0
 Czol    zol     0     2p
-Rzol    zol     vcm   16k
+Rzol    zol     vcm   5k
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -66,7 +107,7 @@ Rzol    zol     vcm   16k
 
 .control
 set num_threads=1
-save v(p) v(n) v(z) v(vcm) v(zol) v(nol) v(pol) i(vddo)
+save v(p) v(n) v(z) v(vcm) v(zol) v(zx) v(zix) i(vddo) i(vlpa) i(vlpb)
 
 * levels and currents
 op
@@ -74,49 +115,140 @@ let idd_ua = -1e6*i(vddo)
 let vin_p_mv = 1000*(v(p) - v(vcm))
 let vin_n_mv = 1000*(v(n) - v(vcm))
 let vz_mv = 1000*(v(z) - v(vcm))
-let isink_ua = 1e6*@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let ip_ua = 1e6*@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let in_ua = 1e6*@m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 let iout_ua = 1e6*@m.xdut.xmno.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "idd_ua = $&idd_ua"
-echo "input_branch_ua = $&isink_ua"
+echo "input_branch_p_ua = $&ip_ua"
+echo "input_branch_n_ua = $&in_ua"
 echo "output_branch_ua = $&iout_ua"
 echo "input_p_offset_mv = $&vin_p_mv"
 echo "input_n_offset_mv = $&vin_n_mv"
 echo "z_offset_mv = $&vz_mv"
 
 * output drive at the peak pair current, both signs
-alter iz dc=$&ipeak
+set vz_rest = "$&vz_mv"
+alter iz dc=165u
 op
-let dz_source_mv = 1000*(v(z) - v(vcm)) - vz_mv
-alter iz dc=-$&ipeak
-op
-let dz_sink_mv = 1000*(v(z) - v(vcm)) - vz_mv
-alter iz dc=0
+let dz_source_mv = 1000*(v(z) - v(vcm)) - $vz_rest
 echo "z_shift_source_mv = $&dz_source_mv"
+alter iz dc=-165u
+op
+let dz_sink_mv = 1000*(v(z) - v(vcm)) - $vz_rest
 echo "z_shift_sink_mv = $&dz_sink_mv"
+alter iz dc=0
 
-* common-mode input resistance, 1 A into each input
+* common-mode input resistance and the part of it that reaches Z, 1 A into
+* each input
 alter icmp acmag=1
 alter icmn acmag=1
 ac dec 20 100k 10meg
 let rin = abs(v(p))
 let rin_n = abs(v(n))
+let zcm = abs(v(z))
 meas ac rin_cm_1mhz_ohm find rin at=1meg
 meas ac rin_cm_3mhz_ohm find rin at=3meg
 meas ac rin_cm_n_3mhz_ohm find rin_n at=3meg
+meas ac z_cm_2p4mhz_ohm find zcm at=2.4meg
 alter icmp acmag=0
 alter icmn acmag=0
 
 * transresistance, 1 A into the n input
 alter iol acmag=1
-ac dec 20 10 100meg
+ac dec 20 1 100meg
 let r0 = abs(v(zol))
-meas ac r0_dc find r0 at=100
+meas ac r0_dc find r0 at=10
 let r0_mohm = r0_dc/1e6
 let r0_3db = r0_dc/sqrt(2)
 meas ac f0_otra when r0=r0_3db
 let pole_khz = f0_otra/1e3
 echo "r0_mohm = $&r0_mohm"
 echo "r0_pole_khz = $&pole_khz"
+alter iol acmag=0
+
+* Loop gains by Tian's probe: a voltage run, then a current run. Loops 1 and
+* 2 are R8 at codes 16 and 31, loops 3 and 4 the integrator at code 31 with
+* R1 at Q = 0.5 and with R1 balanced. The margin is read at the last 0 dB
+* crossing, the OTRA's own crossover.
+set names = ( r8_c16 r8_c31 integrator_r1 integrator_c )
+set vprobes = ( vlpa vlpa vlpb vlpb )
+set iprobes = ( ilpa ilpa ilpb ilpb )
+set nodes = ( zx zx zix zix )
+set codes = ( 0 1 1 1 )
+set qcodes = ( 0 0 0 1 )
+set pm_least = 180
+set gm_least = 100
+foreach k 1 2 3 4
+  set name = $names[$k]
+  set node = $nodes[$k]
+  alter vsel dc=$codes[$k]
+  alter vqsel dc=$qcodes[$k]
+  alter $vprobes[$k] acmag=1
+  ac dec 40 10k 3g
+  let vx1 = v($node)
+  let iv1 = i($vprobes[$k])
+  set vplot = $curplot
+  alter $vprobes[$k] acmag=0
+  alter $iprobes[$k] acmag=1
+  ac dec 40 10k 3g
+  alter $iprobes[$k] acmag=0
+  let vx1 = {$vplot}.vx1
+  let iv1 = {$vplot}.iv1
+  let vx2 = v($node)
+  let iv2 = i($vprobes[$k])
+  let denominator = 2*(iv1*vx2 - vx1*iv2) + vx1 + iv2
+  let loop = -1/(1 - 1/denominator)
+  let loop_db = db(loop)
+  let loop_deg = 180*cph(loop)/pi
+  * A loop that never crosses 0 dB reports a margin of -180 degrees.
+  let ugf = 0
+  let ph_ugf = -360
+  meas ac ugf when loop_db=0 fall=last
+  meas ac ph_ugf find loop_deg at=ugf
+  let pm = ph_ugf + 180
+  let ugf_mhz = ugf/1e6
+  * gain margin: the most loop gain wherever the phase is past -180 degrees
+  let past = loop_deg lt -180
+  let gm_db = -vecmax(loop_db*past - 200*(1 - past))
+  echo "pm_{$name}_deg = $&pm"
+  echo "ugf_{$name}_mhz = $&ugf_mhz"
+  echo "gain_margin_{$name}_db = $&gm_db"
+  if pm < $pm_least
+    set pm_least = "$&pm"
+  end
+  if gm_db < $gm_least
+    set gm_least = "$&gm_db"
+  end
+  if $k = 1
+    meas ac t1_db find loop_db at=1meg
+    meas ac t1_deg find loop_deg at=1meg
+    echo "loop_1mhz_db = $&t1_db"
+    echo "loop_1mhz_deg = $&t1_deg"
+  end
+  if $k = 2
+    meas ac t24_db find loop_db at=2.4meg
+    meas ac t24_deg find loop_deg at=2.4meg
+    let closed = loop/(1 + loop)
+    let closed_deg = 180*cph(closed)/pi
+    meas ac z_err_deg find closed_deg at=2.4meg
+    let excess_deg = t24_deg + 90
+    echo "loop_2p4mhz_db = $&t24_db"
+    echo "loop_2p4mhz_deg = $&t24_deg"
+    echo "excess_phase_2p4mhz_deg = $&excess_deg"
+    echo "z_phase_error_2p4mhz_deg = $&z_err_deg"
+  end
+  if $k = 4
+    let closed = loop/(1 + loop)
+    let closed_deg = 180*cph(closed)/pi
+    meas ac int_err_deg find closed_deg at=2.4meg
+    echo "integrator_phase_error_2p4mhz_deg = $&int_err_deg"
+  end
+  destroy $vplot
+end
+alter vsel dc=0
+alter vqsel dc=0
+echo "otra_block_pm_deg = $pm_least"
+echo "otra_block_gain_margin_db = $gm_least"
 .endc
 
 .end

@@ -77,7 +77,7 @@ XMrg   nrg   nrg   VCM   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    ad=1.16
 * VCG booster replica
 * ------------------------------------------------------------------------------
 
-* One half of an OTRA booster and its load, with the gate at VCM. XMrf closes
+* A copy of one OTRA booster and its load, with the gate at VCM. XMrf closes
 * a loop on VCG that holds nrd near the booster drain voltage in the OTRA, so
 * drain-induced threshold shifts cancel. XCrd sets the dominant pole.
 XMrb   nrd   VCM   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=5    l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58

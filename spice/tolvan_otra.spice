@@ -8,76 +8,88 @@
 * Input sinks
 * ------------------------------------------------------------------------------
 
-* Poly sinks of about 4.3 kOhm. Their current follows VCM / R, which varies
-* far less over the corners than IREF, and their noise is that of a resistor.
-XRp    P     VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=17
-XRn    N     VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=17
+* Poly sinks of about 4.1 kOhm, 110 uA at ss_1v62_m40. Their current follows
+* VCM / R, which varies far less over the corners than IREF, and their noise
+* is that of a resistor.
+XRp    P     VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=16.6
+XRn    N     VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=16.6
 
 * ------------------------------------------------------------------------------
 * Regulated common-gate inputs
 * ------------------------------------------------------------------------------
 
-* CG devices, short L for low gate capacitance on the booster output
-XM1    d1    gp    P     VSS  sky130_fd_pr__nfet_01v8_lvt  w=30   l=0.25 ad=8.7  as=8.7  pd=60.58 ps=60.58
-XM2    a     gn    N     VSS  sky130_fd_pr__nfet_01v8_lvt  w=30   l=0.25 ad=8.7  as=8.7  pd=60.58 ps=60.58
+* CG devices, small gate for a fast booster, L=0.3 for drain resistance on a
+XM1    d1    gp    P     VSS  sky130_fd_pr__nfet_01v8_lvt  w=14   l=0.3  ad=4.06  as=4.06  pd=28.58  ps=28.58
+XM2    a     gn    N     VSS  sky130_fd_pr__nfet_01v8_lvt  w=14   l=0.3  ad=4.06  as=4.06  pd=28.58  ps=28.58
 
-* Boosters in pairs of the replica size in tolvan_bias, so every bin and
-* drain voltage matches and the inputs settle at VCM
-XMb1a  gp    P     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=5    l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMb1b  gp    P     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=5    l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMb2a  gn    N     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=5    l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMb2b  gn    N     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=5    l=2    ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Boosters of the replica size in tolvan_bias, so the inputs settle at VCM
+XMb1   gp    P     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=5    l=2    ad=1.45  as=1.45  pd=10.58  ps=10.58
+XMb2   gn    N     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=5    l=2    ad=1.45  as=1.45  pd=10.58  ps=10.58
 * Booster loads, mirrored from VCG
-XMl1a  gp    VCG   VDD   VDD  sky130_fd_pr__pfet_01v8      w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMl1b  gp    VCG   VDD   VDD  sky130_fd_pr__pfet_01v8      w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMl2a  gn    VCG   VDD   VDD  sky130_fd_pr__pfet_01v8      w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMl2b  gn    VCG   VDD   VDD  sky130_fd_pr__pfet_01v8      w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMl1   gp    VCG   VDD   VDD  sky130_fd_pr__pfet_01v8      w=2    l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMl2   gn    VCG   VDD   VDD  sky130_fd_pr__pfet_01v8      w=2    l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
 * Current mirror
 * ------------------------------------------------------------------------------
 
-* Low-voltage cascode mirror, W=160 for 0.8 V Vsg at 220 uA at ss cold
-XMp1   c1    d1    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=160  l=1    ad=46.4 as=46.4 pd=320.58 ps=320.58
-XMp2   c2    d1    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=160  l=1    ad=46.4 as=46.4 pd=320.58 ps=320.58
-XMc1   d1    vcp   c1    VDD  sky130_fd_pr__pfet_01v8_lvt  w=160  l=0.5  ad=46.4 as=46.4 pd=320.58 ps=320.58
-XMc2   a     vcp   c2    VDD  sky130_fd_pr__pfet_01v8_lvt  w=160  l=0.5  ad=46.4 as=46.4 pd=320.58 ps=320.58
+* Mirror and cascode pairs, 16 fingers each with shared drains. The cascodes
+* are short because L=0.35 lowers the threshold by about 0.1 V, which the
+* booster needs for headroom at ss cold and the mirror output at ff hot.
+XMp1   c1    d1    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=320  l=1    ad=46.4  as=46.4  pd=324.64 ps=324.64
+XMp2   c2    d1    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=320  l=1    ad=46.4  as=46.4  pd=324.64 ps=324.64
+XMc1   d1    vcp   c1    VDD  sky130_fd_pr__pfet_01v8_lvt  w=448  l=0.35 ad=64.96 as=64.96 pd=452.64 ps=452.64
+XMc2   a     gb    c2    VDD  sky130_fd_pr__pfet_01v8_lvt  w=448  l=0.35 ad=64.96 as=64.96 pd=452.64 ps=452.64
 
-* Cascode bias leaves about 0.15 V across XMp1 and XMp2
-XMcb   vcp   vcp   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=1    ad=0.44 as=0.44 pd=3.58  ps=3.58
-XMcs   vcp   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58
+* Cascode bias, 0.24 to 0.32 V across XMp1 from ss cold to ff hot
+XMcb   vcp   vcp   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42
+XMcs   vcp   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1.6  l=4    ad=0.46  as=0.46  pd=3.78   ps=3.78
+
+* Booster of XMc2, holds c2 at c1
+* Standard-threshold inputs, whose body effect keeps their sources below the
+* gate of XMc2 at ss cold.
+XMgx1  gd1   c1    gs    VSS  sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMgx2  gb    c2    gs    VSS  sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMgt   gs    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.8  l=2    ad=0.23  as=0.23  pd=2.18   ps=2.18
+XMgl1  gd1   gd1   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMgl2  gb    gd1   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4    ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
 * Class-AB output
 * ------------------------------------------------------------------------------
 
-* Output pair, sized for 164 uA peak at ss cold
-XMpo   Z     a     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=56   l=1.5  ad=16.24 as=16.24 pd=112.58 ps=112.58
-XMno   Z     b     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Output pair, sized for 165 uA peak at ss cold
+XMpo   Z     a     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=37   l=1    ad=10.73 as=10.73 pd=74.58  ps=74.58
+XMno   Z     b     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=1    ad=11.6  as=11.6  pd=80.58  ps=80.58
 
 * Floating class-AB control, XMpf in its own well
-XMpf   b     vp2   a     a    sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
-XMnf   a     vn2   b     VSS  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMsa   a     VBP   VDD   VDD  sky130_fd_pr__pfet_01v8      w=8    l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMsb   b     VBN   VSS   VSS  sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMpf   b     vp2   a     a    sky130_fd_pr__pfet_01v8_lvt  w=10.7 l=0.5  ad=3.1   as=3.1   pd=21.98  ps=21.98
+XMnf   a     vn2   b     VSS  sky130_fd_pr__nfet_01v8_lvt  w=4.3  l=0.5  ad=1.25  as=1.25  pd=9.18   ps=9.18
 
-* Translinear loops set the output quiescent current to about 3 x IREF/2
-XDpa   pm    pm    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=18.7 l=1.5  ad=5.42 as=5.42 pd=37.98 ps=37.98
-XDpb   vp2   vp2   pm    pm   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
-XMsp   vp2   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58
+* Floating-control current, about 3.5 uA
+* XMsa feeds c2, where the boosted cascode hides its drain resistance from a,
+* and XMsb draws the same current from b through the cascode XMsc. Both copy
+* XMsp through XDpa, so they cancel to within mirror matching.
+XMsa   c2    pm    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=15   l=1.5  ad=4.35  as=4.35  pd=30.58  ps=30.58
+XMsb   bc    nm    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=10.6 l=1    ad=3.07  as=3.07  pd=21.78  ps=21.78
+XMsc   b     VBN   bc    VSS  sky130_fd_pr__nfet_01v8_lvt  w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
 
-XMsn   vn2   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XDnb   vn2   vn2   nm    VSS  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XDna   nm    nm    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=13.3 l=1    ad=3.86 as=3.86 pd=27.18 ps=27.18
+* Translinear loops set the output quiescent current to about 2.5 x IREF
+XDpa   pm    pm    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=8.5  l=1.5  ad=2.47  as=2.47  pd=17.58  ps=17.58
+XDpb   vp2   vp2   pm    pm   sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMsp   vp2   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1.6  l=4    ad=0.46  as=0.46  pd=3.78   ps=3.78
+
+XMsn   vn2   pm    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=8.5  l=1.5  ad=2.47  as=2.47  pd=17.58  ps=17.58
+XDnb   vn2   vn2   nm    VSS  sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.5  ad=0.93  as=0.93  pd=6.98   ps=6.98
+XDna   nm    nm    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=6    l=1    ad=1.74  as=1.74  pd=12.58  ps=12.58
 
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
 
-* Most of the Miller capacitance goes on the NMOS gate, so the integrator
-* loops keep their margin against the slow booster at ss cold
-XCca   Z     a                sky130_fd_pr__cap_mim_m3_1   w=6    l=6
-XCcb   Z     b                sky130_fd_pr__cap_mim_m3_1   w=16   l=16
+* All of the Miller capacitance on the NMOS gate. The slower b path keeps
+* the integrator loops below the input-stage peak near 300 MHz.
+XCcb   Z     b                sky130_fd_pr__cap_mim_m3_1   w=21   l=21
 
 * ------------------------------------------------------------------------------
 * Wire loads
