@@ -63,9 +63,11 @@ set num_threads=1
 op
 let vcm_v = v(vcm)
 let vcm_ratio = v(vcm)/v(vdd)
+let vcm_error = 1000*(v(vcm) - v(vdd)*4/13)
 let idd = -1e6*i(vdd)
 echo "vcm_v = $&vcm_v"
 echo "vcm_ratio = $&vcm_ratio"
+echo "vcm_error_mv = $&vcm_error"
 echo "idd_ua = $&idd"
 set vcm_idle = "$&vcm_v"
 
@@ -131,8 +133,8 @@ end
 echo "pm_min_deg = $pm_min"
 echo "ugf_mhz = $ugf_min"
 
-* ripple under a 1 MHz, 190 uA peak load current
-alter @iac[sin] = [ 0 190e-6 1meg ]
+* ripple under a 1 MHz, 200 uA peak load current
+alter @iac[sin] = [ 0 200e-6 1meg ]
 tran 2n 6u 0 2n
 meas tran vmax max v(vcm) from=3u to=6u
 meas tran vmin min v(vcm) from=3u to=6u
