@@ -37,11 +37,11 @@ Xdut    in out vcm en mode_2 mode_1 mode_0 f0_4 f0_3 f0_2 f0_1 f0_0 q_3 q_2 q_1 
 
 .control
 set num_threads=1
-save v(vcm) v(out) v(xdut.xcore.bpo) v(xdut.xcore.lpo)
+save v(vcm) v(out) v(xdut.bpo) v(xdut.lpo)
 tran 10n 50u 0 10n
 meas tran out_pp pp v(out)            from=10u to=50u
-meas tran bpo_pp pp v(xdut.xcore.bpo) from=10u to=50u
-meas tran lpo_pp pp v(xdut.xcore.lpo) from=10u to=50u
+meas tran bpo_pp pp v(xdut.bpo) from=10u to=50u
+meas tran lpo_pp pp v(xdut.lpo) from=10u to=50u
 meas tran vcm_pp pp v(vcm)            from=10u to=50u
 let out_pp_mv = 1000*out_pp
 let bpo_pp_mv = 1000*bpo_pp

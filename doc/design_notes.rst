@@ -39,6 +39,97 @@ with IREF.
 the output idled at 99 uA (135 uA in all). At 1/5 it idles at 56 uA (92 uA in
 all).
 
+**Notch-mode return current.** The input pairs return their current through
+VCM, about 190 uA peak at 1 MHz at ss_1v62_m40 in notch mode. The first buffer
+(92 uA) had 35 to 86 Ohm at 1 MHz and let VCM move 14 to 33 mVpp. Input gm
+and output idle current were raised (114 uA at tt), which gives 9 to 16 Ohm
+and 1.6 to 4.5 mVpp on the vcm bench.
+
+**Inductive output.** The closed-loop output impedance is inductive (about
+1.7 uH at tt), so a plain decoupling capacitor on VCM rings at 10 to 40 MHz.
+An RC damper of 200 Ohm and 51 pF on the output damps it, and a smaller
+damper (20 pF) could not hold 45 degrees at ss_1v62_m40 below 120 uA.
+
+**Compensation at the cascode node.** Miller capacitance returned to the fold
+cascode source cut the impedance further and the INN probe read 70 degrees,
+but the 1 MHz transient oscillated at 8 MHz. The local loop through the
+11 kOhm cascode input had a pole at 17 MHz that the probe can't see. Miller
+compensation with a nulling resistor is used, and the block was checked with
+closed-loop load steps as well.
+
+**Output devices at the fast corner.** A wide lvt output PMOS at L=0.35 left
+the top mirror in triode at ff_1v98_85, and the class-AB replica stack left
+its source in triode at ss_1v62_m40. The output PMOS is W=60, the mirror
+W=20 L=1, and the NMOS side uses lvt devices.
+
+1.4 OTRA
+--------
+
+**Transresistance.** The first OTRA had R0 of 0.13 to 0.29 MOhm, because the
+mirror device sat at the edge of saturation (0.21 V) under an L=0.5 cascode
+and the class-AB current sources loaded the gain node. The cascode is now
+gain-boosted, the class-AB currents are fed into the cascode source, and the
+sink at the NMOS gate is cascoded, which gives 12.5 to 28 MOhm into 5 kOhm.
+
+**Booster headroom.** At ss_1v62_m40 the cascode booster input had 0.09 V of
+drain room and its gain fell to 23. An L=0.35 cascode (threshold about 0.1 V
+lower) and standard-threshold booster inputs restore it. At ff_1v98_85 the
+cascode bias diode was resized (W=0.42 L=0.5 at 2 uA) to keep 0.24 to
+0.32 V across the mirror device.
+
+**Systematic offset.** Class-AB currents mirrored from VBP and VBN did not
+cancel and gave 15 to 27 mV at Z. Both are now copied from one reference,
+which leaves 0.4 to 3.7 mV.
+
+**Compensation.** Miller capacitance on the PMOS gate, or from node a to b,
+took the integrator loop's gain margin below 0 dB, because the regulated
+input is inductive near 300 MHz. All of Cc (about 0.9 pF) is on the NMOS gate.
+
+1.5 Filter
+----------
+
+**Pair size.** With W/L 0.7 a pair unit and near-ideal OTRAs the middle code
+gave 0.73 MHz at typical, since the mobility falls with the gate overdrive of
+0.6 V. The unit is now W/L 1.0 (W=4 L=4), which gives 0.42, 1.06 and 2.43 MHz
+at codes 0, 16 and 31 with ideal OTRAs.
+
+**Load of the pairs on the OTRA outputs.** Each device of a pair conducts from
+the driving node to a virtual ground with about (VA - Vt - VCM) / (VA - VB),
+near 5, times the pair's conductance. OTRA1 therefore drives about 500 Ohm,
+and its output stage has a gain near one. The integrating OTRAs then add
+about 2.7 pF each, and OTRA2 lags as if loaded by that capacitance, which
+lowered f0 to 0.71 MHz and raised the low-pass Q from 0.71 to 0.94. C1 and
+C2 went from 8 to 6 units, and Cp from 0.5 pF to 1.7 pF.
+
+**Cp with ideal OTRAs.** Cp corrects the real OTRA2. With near-ideal OTRAs the
+first Cp (0.5 pF) alone lowered the low-pass Q by 9%, which showed how strong
+its lead is at f0 and that it must be set with the real OTRAs in place.
+
+**Signal ground at 10 MHz.** The first fit of lp_ac gave 110 MHz, because a
+floor of -25 dB above 4 MHz pulled the full-band solve. The floor is VCM
+moving with the input current that returns through it, not a path through
+the filter. The fit now starts at the frequency where the phase has turned
+90 degrees, and the floor is the concern of the signal-ground buffer.
+
+1.6 Benches
+-----------
+
+**Kit cells.** The logic netlist instantiates sky130_fd_sc_hd cells, which
+ngspice did not know until the kit's cell library was added to [spice]
+include.
+
+**Measures with param.** A .meas with param= that refers to another .meas
+printed no value when the analysis ran from the control section. Every bench
+now measures and derives its figures inside the control section.
+
+**Probe names.** Ports of tolvan_core take the top-level net names, so the
+filter nodes are xdut.bpo and xdut.lpo, not xdut.xcore.bpo.
+
+**Ideal bench loads on VBREF.** Returning the IDAC test load to VBREF pulled
+VBREF up to VDD - 0.1 V, since VBREF is a high-impedance replica. The bias
+and OTRA benches return it to a copy of VBREF, as the VB buffer does in the
+filter.
+
 1.3 Tuning DACs and mode switches
 ---------------------------------
 

@@ -197,7 +197,7 @@ def settings(otra_modes=(0, 1, 2, 3, 4), codes=(0, 31)):
             yield mode, code, "buffer"
 
 
-def control(probes, sweep="dec 20 1k 1g"):
+def control(probes, sweep="dec 10 100k 1g"):
     lines = [".control", "option noinit"]
     runs = []
     for mode, code, group in settings():

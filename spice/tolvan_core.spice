@@ -63,18 +63,18 @@ XR8a    OUT P2 N2  VAF  VB   VSS  tolvan_pair
 XR8b    OUT P2 N2  VAF  VB   VSS  tolvan_pair
 
 * ------------------------------------------------------------------------------
-* Integrating capacitors, 8 x 1.28 pF units each
+* Integrating capacitors, 6 x 1.28 pF units each
 * ------------------------------------------------------------------------------
 
-* top plate on the OTRA input, bottom plate on the low-impedance output
+* Top plate on the OTRA input, bottom plate on the low-impedance output.
+* Each integrating OTRA adds about 2.7 pF of its own, so 7.7 pF here makes
+* the 10 pF that the tuning range is set for.
 XC1a    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 XC1b    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 XC1c    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 XC1d    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 XC1e    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 XC1f    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC1g    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC1h    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 
 XC2a    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 XC2b    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
@@ -82,15 +82,16 @@ XC2c    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 XC2d    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 XC2e    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 XC2f    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC2g    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC2h    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 
 * ------------------------------------------------------------------------------
 * Excess-phase correction of the middle amplifier
 * ------------------------------------------------------------------------------
 
-* Cp below Cc, because Cp = Cc cancels the dominant pole of the OTRA2 loop
-XCp     P2 OUT  sky130_fd_pr__cap_mim_m3_1  W=15.5 L=15.5
+* The pair load of about 500 Ohm leaves the OTRA output stage with a gain
+* near one, so OTRA2 lags as if loaded by about three times its Cc. Cp of
+* 1.7 pF cancels most of that lag, and the loop bench holds it to 45 degrees
+* at ff_1v98_m40, code 31.
+XCp     P2 OUT  sky130_fd_pr__cap_mim_m3_1  W=29 L=29
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimated
