@@ -10,7 +10,7 @@ KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build ctrl test check typical corners crossings clean
+.PHONY: all build ctrl dacs test check typical corners plots clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at typical
@@ -37,6 +37,13 @@ build/tolvan_ctrl.spice: build/ctrl/tolvan_ctrl.json scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py $< $(KIT_SPICE) $@
 
 # ------------------------------------------------------------------------------
+# Generated tuning strings, committed beside their generator
+# ------------------------------------------------------------------------------
+
+dacs:
+	$(PYTHON) scripts/dac_strings.py --dv16 0.176 --idac 10e-6
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -56,6 +63,11 @@ check: build test
 corners: build
 	$(SIGNOFF) sim signoff/tolvan.toml lp_ac lp_tran thd bp_q loops startup \
 	    --corner tt_1v80_27,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,ff_1v98_85
+
+# Datasheet curves from a typical run of lp_ac and q_sweep
+plots: build
+	$(SIGNOFF) sim signoff/tolvan.toml lp_ac q_sweep --corner tt_1v80_27 --out build/plots
+	$(PYTHON) scripts/plots.py build/plots/spec --corner tt_1v80_27 --out doc
 
 clean:
 	rm -rf build

@@ -1,5 +1,9 @@
 Tolvan band-pass Q at the Q code for 1, AC and multitone transient
 
+* ==============================================================================
+* bp_q.sp   Band-pass Q at the Q code for 1
+* ==============================================================================
+
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------

@@ -1,5 +1,9 @@
 Tolvan f0 and Q string DACs, tap levels and settling
 
+* ==============================================================================
+* dac.sp   f0 and Q string taps and switch trees
+* ==============================================================================
+
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------

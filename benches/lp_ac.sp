@@ -1,5 +1,9 @@
 Tolvan low-pass AC response at the lowest, middle and highest f0 codes
 
+* ==============================================================================
+* lp_ac.sp   Low-pass AC response at three f0 codes
+* ==============================================================================
+
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------

@@ -1,5 +1,9 @@
 Tolvan low-pass f0 and rejection from a multitone transient after power-up
 
+* ==============================================================================
+* lp_tran.sp   Low-pass f0 and rejection from power-up
+* ==============================================================================
+
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------

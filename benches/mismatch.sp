@@ -1,5 +1,9 @@
 Tolvan low-pass f0 of one mismatch sample and of the same corner without mismatch
 
+* ==============================================================================
+* mismatch.sp   Low-pass f0 of one mismatch sample
+* ==============================================================================
+
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------

@@ -1,5 +1,9 @@
 Tolvan low-pass output noise, 1 kHz to 10 MHz
 
+* ==============================================================================
+* noise.sp   Low-pass output noise, 1 kHz to 10 MHz
+* ==============================================================================
+
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------

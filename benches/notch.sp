@@ -1,5 +1,9 @@
 Tolvan notch depth near f0
 
+* ==============================================================================
+* notch.sp   Notch depth near f0
+* ==============================================================================
+
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------

@@ -1,5 +1,9 @@
 Tolvan band-pass f0 over every Q code
 
+* ==============================================================================
+* q_sweep.sp   Band-pass response at every Q code
+* ==============================================================================
+
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------

@@ -1,5 +1,9 @@
 Tolvan band-pass ring-down at Q code 15, lowest, middle and highest f0 codes
 
+* ==============================================================================
+* ringdown.sp   Band-pass ring-down at Q code 15
+* ==============================================================================
+
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------

@@ -1,5 +1,9 @@
 Tolvan supply current, settled, after power-up
 
+* ==============================================================================
+* supply.sp   Supply current after power-up
+* ==============================================================================
+
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------

@@ -1,5 +1,9 @@
 Tolvan low-pass THD for 200 mVpp at 100 kHz
 
+* ==============================================================================
+* thd.sp   Low-pass THD at 200 mVpp, 100 kHz
+* ==============================================================================
+
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------

@@ -89,9 +89,10 @@ XC2f    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 
 * The pair load of about 500 Ohm leaves the OTRA output stage with a gain
 * near one, so OTRA2 lags as if loaded by about three times its Cc. Cp of
-* 1.4 pF cancels part of that lag. At 1.7 pF the low-pass filter oscillated
-* at 17 MHz at typical, so the OTRA2 loop keeps about 53 degrees here.
-XCp     P2 OUT  sky130_fd_pr__cap_mim_m3_1  W=26 L=26
+* 1.0 pF cancels part of that lag. From 1.4 pF up, OTRA2 oscillated near
+* 18 MHz over part of a 200 mVpp cycle at typical, although its loop read
+* 53 degrees at the quiescent point.
+XCp     P2 OUT  sky130_fd_pr__cap_mim_m3_1  W=22 L=22
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimated
