@@ -47,7 +47,7 @@ while code < 16
   reset
   ac dec 40 100k 10meg
   let h = (v(out) - v(vcm)) / (v(src) - v(vcm))
-  wrdata q_sweep_$&code.txt h
+  wrdata q_sweep_$&code h
   let code = code + 1
 end
 .endc

@@ -145,3 +145,39 @@ The Q string is 120 equal units, so every ratio holds at every corner.
 **Mode switch resistance.** A pfet_01v8 of W=2 measured 8 to 22 kOhm at
 ss_1v62_m40 with lines at 1.1 to 1.2 V. At W=4 it gives 1.3 to 2.3 kOhm at
 the line levels of 1.3 to 1.5 V.
+
+1.7 Ring-down at Q code 15
+--------------------------
+
+The own rows ringdown_q_min and ringdown_q_max hold the band-pass ring-down
+at Q code 15 (Q = 5) within 30% at F0 = 0, 16 and 31. The attempts below were
+run with bench ringdown at tt_1v80_27.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Q at F0 = 0, 16, 31
+     - Result
+   * - Cp 0.5 pF, C1 = C2 = 8 units
+     - 9.2, 11.4, 20.2
+     - decays, Q far above 5
+   * - Cp 1.7 pF, 6 units
+     - 5.2, 6.2, 8.7
+     - decays, but the low-pass transient oscillated at 17 MHz
+   * - Cp 2.2 pF, 6 units
+     - 4.4, (oscillates at 21 MHz), 6.4
+     - unstable
+   * - Cp 1.4 pF, 6 units
+     - 6.0, 7.4, 11.5
+     - decays, but a 200 mVpp low-pass signal set off 18 MHz bursts
+   * - Cp 1.0 pF, 6 units (as built)
+     - see the results table
+     - decays, Q high at F0 = 31
+
+The damping deficit in 1/Q grows with f0, about 0.04 a MHz at typical, while
+the lead from Cp is a fixed share of the pair conductance at f0. Cp can
+therefore correct one code, and above 1.0 pF it costs the OTRA2 loop its
+large-signal stability. Meeting the rows needs an OTRA whose output stage has
+a gain well above one into the 500 Ohm pair load, which means more output
+current than the supply row leaves in this cut.

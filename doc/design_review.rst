@@ -8,7 +8,9 @@ Tolvan design review
 The plan was reviewed before design work against the specification alone, by
 hand calculation and without simulation. The findings below are the failing
 cases found, with the fix taken into the plan and the bench or row that must
-show the fix. Figures in the failing cases are the review's estimates.
+show the fix. Figures in the failing cases are the review's estimates. DR16
+and DR17 come from a second reading of the plan, and both held when
+simulated.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +74,8 @@ show the fix. Figures in the failing cases are the review's estimates.
        averaged, IDAC missing: sigma(f0)/f0 of 3.6%.
      - Risk
      - F unit W/L of 1.4, so VA - VB is about 0.12 V; IDAC and bias in the
-       budget.
+       budget. As built the unit is W/L 2.0, which gives 0.12 V at 1 MHz at
+       typical with the real mobility.
      - Row f0_mismatch; bench mismatch prints each sample's f0
    * - DR9
      - An on pair is about 4.9 times noisier than a resistor, and the CG
@@ -116,3 +119,22 @@ show the fix. Figures in the failing cases are the review's estimates.
      - Lesser
      - Table updated.
      - Headroom printed by the block benches
+   * - DR16
+     - Excess phase p in the OTRAs removes damping, 1/Q = 1/Qset - p, and p
+       grows with f0. At Q code 15 and F0 = 31 the setting leaves too little
+       damping and the filter can ring up, while an AC sweep still shows a
+       normal peak and the OTRA margins, read at their own crossovers, pass.
+     - Blocking
+     - Own rows ringdown_q_min and ringdown_q_max: a band-pass step at Q code
+       15 and F0 = 0, 16 and 31 must decay with Q within 30% of 5 at every
+       corner. Cp sets the correction, limited by the OTRA2 margin.
+     - Bench ringdown; rows ringdown_q_min, ringdown_q_max, q_bp
+   * - DR17
+     - The source at IN returns the input pairs' current through VCM. In notch
+       mode IN drives R4A, R5 and R6, about 190 uA peak at 200 mVpp at
+       ss_1v62_m40, against a VCM buffer rated for 100 uA. VCM, and with it
+       VB and the OTRA input level, moves with the signal.
+     - Blocking
+     - tolvan_vcm sources and sinks 200 uA peak at 1 MHz with a class-AB
+       output and an RC damper, within 5 mVpp.
+     - Benches vcm and vcm_notch; row vcm_notch_ripple

@@ -222,8 +222,10 @@ def build(folder, header, cells_path):
     (folder / "loops_cells.spice").write_text(cells_text)
     (folder / "loops_core.spice").write_text(core_text)
     lines, runs = control(probes)
+    # Each ac recomputes the operating point, and gmin stepping fails on this
+    # circuit before source stepping succeeds, so it is skipped to halve the time
     deck = ["Tolvan loop gains in place, Tian's probe",
-            f".include {header}", ".include loops_cells.spice", f".include {ROOT / 'spice' / 'tolvan.spice'}",
+            f".include {header}", ".option gminsteps=0", ".include loops_cells.spice", f".include {ROOT / 'spice' / 'tolvan.spice'}",
             ".include loops_core.spice", FIXTURE.format(pins=ROOT / "benches" / "pins.inc"), *lines]
     (folder / "loops.sp").write_text("\n".join(deck) + "\n")
     return runs

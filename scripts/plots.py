@@ -32,13 +32,13 @@ def low_pass(folder, corner, output):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for label, code in (("lowest", 0), ("middle", 16), ("highest", 31)):
         frequency, gain = response(folder / "lp_ac" / corner / f"lp_ac_{label}.txt")
-        axes.semilogx(frequency, gain, label=f"F0 = {code}")
+        axes.semilogx(frequency, gain, label=f"F0 code {code}")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Gain (dB)")
     axes.set_ylim(-60, 10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
-    axes.set_title(f"Low-pass, Q = 4, bench lp_ac at {corner}")
+    axes.set_title(f"Low-pass, Q code 4, bench lp_ac at {corner}")
     figure.tight_layout()
     figure.savefig(output)
 
@@ -46,15 +46,15 @@ def low_pass(folder, corner, output):
 def q_codes(folder, corner, output):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for code in (0, 4, 7, 11, 15):
-        frequency, gain = response(folder / "q_sweep" / corner / f"q_sweep_{code}.txt")
-        axes.semilogx(frequency, gain, label=f"Q = {code}")
+        frequency, gain = response(folder / "q_sweep" / corner / f"q_sweep_{code}")
+        axes.semilogx(frequency, gain, label=f"Q code {code}")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Gain (dB)")
     axes.set_xlim(1e5, 1e7)
     axes.set_ylim(-40, 20)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
-    axes.set_title(f"Band-pass, F0 = 16, bench q_sweep at {corner}")
+    axes.set_title(f"Band-pass, F0 code 16, bench q_sweep at {corner}")
     figure.tight_layout()
     figure.savefig(output)
 

@@ -1,0 +1,184 @@
+================
+Tolvan datasheet
+================
+
+1 Description
+=============
+
+Tolvan is a tunable universal biquad for the receive front end of a
+power-line modem, in SKY130 on one supply of 1.62 to 1.98 V from -40 to 85 C.
+It serves as the anti-alias low-pass filter and, in notch mode, as a trap for
+one interferer. It is a Fleischer-Tow biquad of three operational
+transresistance amplifiers (OTRAs) whose resistors are MOS-C pairs of
+nfet_01v8_lvt devices in triode. Each pair gives a conductance
+
+    G = un Cox (W/L) (VA - VB)
+
+from the difference of its two device currents, so f0 is tuned by the gate
+lines VAF and VB and Q by VAQ, all driven from resistor-string DACs. With
+C1 = C2 = C (integrating capacitors plus the OTRA's own share), f0 = G_F / (2 pi C)
+and Q = G_F / G1, and the five responses are selected by switching the input
+pairs R4A, R4B, R5 and R6.
+
+This is a first cut on transistors. Every block is a hand-written SPICE
+netlist of kit devices, the control logic is synthesised onto
+sky130_fd_sc_hd, and nothing is drawn yet. Every figure below comes from the
+schematic with estimated wire loads.
+
+2 Pins
+======
+
+The pins of the IP are listed in the following table.
+
+======== ========= ====================================================
+Pin      Direction Description
+======== ========= ====================================================
+VDD      supply    1.62 to 1.98 V
+VSS      supply    ground
+IN       input     signal, referred to VCM, from 50 Ohm or less
+OUT      output    filter output, referred to VCM
+VCM      output    signal ground, 4/13 of VDD, and the return of IN
+EN       input     high to run, low for power-down with every switch open
+MODE[2:0] input    response, table in section 4
+F0[4:0]  input     f0 code, 0.4 to 2.4 MHz at typical, 6% a step
+Q[3:0]   input     Q code, table in section 4
+======== ========= ====================================================
+
+3 Operating conditions
+======================
+
+Every bench drives and loads the IP as given in the following table.
+
+============================ ============================================
+Condition                    Value
+============================ ============================================
+Supply                       1.62 to 1.98 V
+Temperature                  -40 to 85 C
+Process corners              tt, ss (high R and C), ff (low R and C)
+Source at IN                 50 Ohm, referred to VCM
+Load at OUT                  2 pF to VSS and 50 kOhm to VCM
+Largest input, LP, BP, notch 200 mVpp
+Largest input, HP            200 mVpp / Q
+Largest input, AP            100 mVpp
+============================ ============================================
+
+The source impedance matters because every on pair draws a nonlinear
+common-mode current from IN, and that current returns through VCM.
+
+4 Control
+=========
+
+The response is selected by MODE as given in the following table. Codes 5 to
+7 act as low-pass, and with EN low every pair is open and the bias is off.
+
+===== ========= =======================
+MODE  Response  Input pairs on
+===== ========= =======================
+0     low-pass  R5
+1     high-pass R4A, R6
+2     band-pass R4A
+3     notch     R4A, R5, R6
+4     all-pass  R4A, R4B, R5, R6
+===== ========= =======================
+
+The Q code sets VAQ on a passive string between VB and VAF, so Q = 0.5 / a
+with the tap ratio a below, whatever the f0 code and process.
+
+====== ==== ==== ==== ==== ===== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
+Q[3:0] 0    1    2    3    4     5    6    7    8    9    10   11   12   13   14   15
+Q      0.50 0.55 0.60 0.65 0.707 0.80 0.90 1.00 1.20 1.40 1.70 2.00 2.50 3.00 4.00 5.00
+====== ==== ==== ==== ==== ===== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
+
+The middle codes are F0 = 16 with Q = 4 in low-pass mode, and F0 = 16 with
+Q = 7 in band-pass and notch modes.
+
+5 Performance
+=============
+
+The figures below were made by ``signoff run signoff/tolvan.toml`` on
+2026-12-24 at the five corners of section 3, on the schematic with estimated
+wire loads, except q_sweep, which was run alone at tt_1v80_27 with ``signoff
+sim``. The worst corner is named in each row. Rows marked own are the
+project's additions to the specification.
+
+=================== ========================== ======================= ===================== ========
+Row                 Limit                      Worst figure            At                    Status
+=================== ========================== ======================= ===================== ========
+main_f0_typical     0.9 to 1.1 MHz             0.947 MHz               tt_1v80_27            met
+main_rejection      20 dB or more              29.4 dB                 ss_1v62_m40           met
+f0_reach_low        0.8 MHz or less            0.739 MHz               ff_1v98_m40           met
+f0_reach_high       1.25 MHz or more           1.144 MHz               ss_1v62_85            missed
+f0_mismatch         10% or less, 40 samples    18.6%                   ss, 1.62 V, 27 C      missed
+thd_1v62            -40 dBc or less            -36.1 dBc               ff_1v98_85, 1.62 V    missed
+q_bp                0.85 to 1.15               1.54 (1.25 at tt)       ss_1v62_m40           missed
+q_sweep_f0          3% or less                 10.3%                   tt_1v80_27            missed
+notch_depth         30 dB or more              27.7 dB                 tt_1v80_27            missed
+supply_current      1.3 mA or less             1.276 mA                tt_1v80_27            met
+otra_phase_margin   45 deg or more             61.8 deg                ss_1v62_85            met
+buffer_phase_margin 45 deg or more             70.7 deg                ff_1v98_m40           met
+bias_start          2 uA or more               6.80 uA                 ss_1v62_m40           met
+thd_1v80_stretch    -50 dBc or less, stretch   -36.8 dBc               tt_1v80_27            missed
+noise_stretch       250 uVrms or less, stretch 1221 uVrms              tt_1v80_27            missed
+ringdown_q_min      3.5 or more, own           -103.6, ring grows      ss_1v62_m40           missed
+ringdown_q_max      6.5 or less, own           no decay at F0 = 31     ff_1v98_m40           missed
+vcm_notch_ripple    5 mVpp or less, own        4.20 mVpp               ss_1v62_m40           met
+=================== ========================== ======================= ===================== ========
+
+At typical the low-pass f0 is 0.386, 0.937 and 2.04 MHz at codes 0, 16 and
+31 (bench lp_ac), and the band-pass Q at code 7 is 1.25. The rows model_f0,
+logic_bench, logic_reset, logic_routed and logic_slack have no bench yet.
+The misses share one cause. Each device of a pair conducts from its driving
+node to a virtual ground with about five times the pair's conductance, so
+OTRA1 drives about 500 Ohm and the OTRA output stage has a gain near one. The
+OTRAs then add excess phase that grows with f0, which raises Q, moves f0 with
+the Q code and limits the notch. Cp corrects part of it, and more Cp makes
+OTRA2 oscillate over a large signal.
+
+6 Curves
+========
+
+The low-pass response at the lowest, middle and highest f0 codes is shown
+below (bench lp_ac at tt_1v80_27 in the signoff run of section 5). Above
+5 MHz the floor is VCM moving with the input current that returns through
+it. The PNG files are written by scripts/plots.py.
+
+.. image:: lp_response.png
+
+The band-pass response at five Q codes is shown below (bench q_sweep at
+tt_1v80_27, run with ``signoff sim``).
+
+.. image:: bp_q_codes.png
+
+7 Blocks
+========
+
+The blocks and their supply currents at tt_1v80_27 are listed in the
+following table. Every branch is sized at ss_1v62_m40, where the
+constant-gm current is least.
+
+============= ===================================================== =========
+Block         Function                                              Current
+============= ===================================================== =========
+tolvan_otra   regulated common-gate inputs, boosted cascode mirror, 316 uA
+              class-AB output (three in the core)
+tolvan_pair   MOS-C half unit, nfet_01v8_lvt W=4 L=4 a device       none
+tolvan_core   three OTRAs, 24 half units, C1 = C2 = 7.7 pF, Cp      see OTRA
+tolvan_modesw transmission gates to the gate lines or to VSS        none
+tolvan_dac_f0 32-tap res_high_po string on VB, fed by IDAC          10 uA
+tolvan_dac_q  16-tap res_high_po string from VB to VAF              0.5 uA
+tolvan_buffer two-stage buffer for VAF, VAQ and VB (three)          52 uA
+tolvan_vcm    4/13 divider, class-AB buffer with RC damper          114 uA
+tolvan_bias   beta multiplier with start-up, VB and VCG replicas    69 uA
+tolvan_ctrl   combinational decode, sky130_fd_sc_hd cells           leakage
+============= ===================================================== =========
+
+OTRA, buffer and VCM currents are from their block benches (otra, buffer,
+vcm) and the bias current from bench bias, all at tt_1v80_27.
+
+8 Verification
+==============
+
+Every figure is judged by ``signoff run signoff/tolvan.toml`` at the corners
+of section 3, and only its last line SIGNOFF PASS is a sign-off. Figures
+not yet met, and parts not yet built, are listed in signoff/pending, which
+CI prints after every run.

@@ -1,0 +1,95 @@
+# Tolvan
+
+Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and all-pass) for the receive front end of a power-line modem, in SKY130 at 1.62 to 1.98 V and -40 to 85 C. It is a Fleischer-Tow filter of three OTRAs whose resistors are MOS-C pairs of nfet_01v8_lvt devices in triode. The pair gates are driven from resistor-string DACs, so f0 is tuned from 0.4 to 2.4 MHz at typical by a 5-bit code and Q from 0.5 to 5 by a 4-bit code, independently. This is the first cut on transistors: every block is a hand-written SPICE netlist of kit devices, the control logic is synthesised onto sky130_fd_sc_hd, and nothing is drawn yet. The datasheet is doc/datasheet.rst.
+
+```
+                 +------------------------------------------------+
+  IN  ---------->| tolvan_core: OTRA1 (lossy integrator, C1)      |----> OUT
+  (50 Ohm, VCM)  |             OTRA2 (middle amplifier, Cp)       |
+                 |             OTRA3 (integrator, C2), 9 pairs    |
+                 +------------------------------------------------+
+                      ^ VAF VAQ VB            ^ GA/GB of R4A R4B R5 R6
+                      |                       |
+    tolvan_dac_f0 --> 3 x tolvan_buffer --> tolvan_modesw <-- ON*
+    tolvan_dac_q  -->                           ^
+          ^ IDAC, VBREF                         |
+    tolvan_bias --> VCG VBN VBP           tolvan_ctrl <-- EN MODE[2:0] F0[4:0] Q[3:0]
+          |
+    tolvan_vcm ----------------------------------------------------------> VCM
+```
+
+## Results
+
+Every figure below was made by `signoff run signoff/tolvan.toml` on 2026-12-24 at the five corners (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85), on the schematic with estimated wire loads; the worst corner is named. The q_sweep figure is from `signoff sim signoff/tolvan.toml q_sweep --corner tt_1v80_27`, run after the bench's file names were mended. The last three rows are the project's own.
+
+| Row | Bench | Limit | Worst figure | At | Status |
+|---|---|---|---|---|---|
+| main_f0_typical | lp_tran | 0.9 to 1.1 MHz | 0.947 MHz | tt_1v80_27 | met |
+| main_rejection | lp_tran | 20 dB or more | 29.4 dB | ss_1v62_m40 | met |
+| f0_reach_low | lp_ac | 0.8 MHz or less | 0.739 MHz | ff_1v98_m40 | met |
+| f0_reach_high | lp_ac | 1.25 MHz or more | 1.144 MHz | ss_1v62_85 | missed |
+| f0_mismatch | mismatch, 40 samples | 10% or less | 18.6% | ss, 1.62 V, 27 C | missed |
+| thd_1v62 | thd | -40 dBc or less | -36.1 dBc | ff_1v98_85 at 1.62 V | missed |
+| q_bp | bp_q | 0.85 to 1.15 | 1.54 (1.25 at tt) | ss_1v62_m40 | missed |
+| q_sweep_f0 | q_sweep | 3% or less | 10.3% | tt_1v80_27 | missed |
+| notch_depth | notch | 30 dB or more | 27.7 dB | tt_1v80_27 | missed |
+| supply_current | supply | 1.3 mA or less | 1.276 mA | tt_1v80_27 | met |
+| otra_phase_margin | loops | 45 deg or more | 61.8 deg | ss_1v62_85 | met |
+| buffer_phase_margin | loops | 45 deg or more | 70.7 deg | ff_1v98_m40 | met |
+| bias_start | startup | 2 uA or more | 6.80 uA | ss_1v62_m40 | met |
+| thd_1v80_stretch | thd | -50 dBc or less (stretch) | -36.8 dBc | tt_1v80_27 | missed |
+| noise_stretch | noise | 250 uVrms or less (stretch) | 1221 uVrms | tt_1v80_27 | missed |
+| model_f0 | model | 3% or less | none | | model not built |
+| logic_bench, logic_reset, logic_routed, logic_slack | ctrl_sim, ctrl_reset, ctrl_flow | 0 failures, 0 unknowns, 0 violations, slack 0 ns or more | none | | not built |
+| ringdown_q_min | ringdown | 3.5 or more | -103.6 (the ring grows) | ss_1v62_m40 | missed |
+| ringdown_q_max | ringdown | 6.5 or less | no decay at F0 = 31 | ff_1v98_m40 | missed |
+| vcm_notch_ripple | vcm_notch | 5 mVpp or less | 4.20 mVpp | ss_1v62_m40 | met |
+
+Every missed row stands in signoff/pending with its reason, as do the parts not built yet.
+
+## Use
+
+Two commands serve the project. `make` runs the whole circuit at the typical corner (benches lp_tran, lp_ac and supply) and prints their figures. `make check` is what CI runs: it builds the logic netlist, passes the pytest tests of the measurement scripts, and runs `signoff run` on each configuration in signoff/.
+
+```
+make          # whole circuit at tt_1v80_27, prints f0, Q, rejection and supply current
+make check    # tests, then signoff run signoff/tolvan.toml
+```
+
+The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice, Yosys (with read_slang), Python 3 with numpy and pytest, and the SKY130 PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Rows not yet met and parts not yet built stand in signoff/pending, which CI prints after every run, so a run whose only failures are listed there ends SIGNOFF OPEN.
+
+Other targets are `make corners` (the main benches at every corner), `make dacs` (rewrites the two string DACs from scripts/dac_strings.py), `make plots` (the datasheet curves) and `make clean`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block, and the top level tolvan.spice that only wires them |
+| rtl/ | tolvan_ctrl.sv, the combinational control |
+| benches/ | ngspice decks, named after the benches of the rows |
+| scripts/ | f0 and Q fit, THD, ring-down, loop gain, logic netlist writer, DAC generator, plots |
+| tests/ | pytest tests of the scripts, test inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | tolvan.toml, the locked limits and the pending list |
+| doc/ | datasheet, design review table, design notes |
+
+## Bench run times
+
+The wall time of one run of each bench in the signoff run above is given in the following table, taken from the run folders' timestamps while eight runs shared the machine's eight cores. The whole `signoff run` took 35 minutes, most of it the loops bench at the slow corners and the 40 mismatch samples, which is over the 30 minutes that CI aims at.
+
+| Bench | tt_1v80_27 | ss_1v62_m40 |
+|---|---|---|
+| lp_ac | 30 s | 62 s |
+| lp_tran | 99 s | 107 s |
+| thd | 44 s | 58 s |
+| bp_q | 81 s | 96 s |
+| ringdown | 126 s | 145 s |
+| loops | 1067 s | 1770 s |
+| startup | 2 s | 2 s |
+| vcm_notch | 64 s | 90 s |
+| mismatch, one sample | | 35 s |
+| q_sweep | 173 s | |
+| notch | 19 s | |
+| supply | 22 s | |
+| noise | 11 s | |
+
+The loops bench now skips gmin stepping, which failed at every operating point before source stepping succeeded, and its time in this table predates that change.
