@@ -30,19 +30,19 @@ schematic with estimated wire loads.
 
 The pins of the IP are listed in the following table.
 
-======== ========= ====================================================
-Pin      Direction Description
-======== ========= ====================================================
-VDD      supply    1.62 to 1.98 V
-VSS      supply    ground
-IN       input     signal, referred to VCM, from 50 Ohm or less
-OUT      output    filter output, referred to VCM
-VCM      output    signal ground, 4/13 of VDD, and the return of IN
-EN       input     high to run, low for power-down with every switch open
-MODE[2:0] input    response, table in section 4
-F0[4:0]  input     f0 code, 0.4 to 2.4 MHz at typical, 6% a step
-Q[3:0]   input     Q code, table in section 4
-======== ========= ====================================================
+========== ========== ========================================================
+Pin        Direction  Description
+========== ========== ========================================================
+VDD        supply     1.62 to 1.98 V
+VSS        supply     ground
+IN         input      signal, referred to VCM, from 50 Ohm or less
+OUT        output     filter output, referred to VCM
+VCM        output     signal ground, 4/13 of VDD, and the return of IN
+EN         input      high to run, low for power-down with every switch open
+MODE[2:0]  input      response, table in section 4
+F0[4:0]    input      f0 code, 0.39 to 2.0 MHz at typical, 6% a step
+Q[3:0]     input      Q code, table in section 4
+========== ========== ========================================================
 
 3 Operating conditions
 ======================
@@ -97,8 +97,8 @@ Q = 7 in band-pass and notch modes.
 
 The figures below were made by ``signoff run signoff/tolvan.toml`` on
 2026-12-24 at the five corners of section 3, on the schematic with estimated
-wire loads, except q_sweep, which was run alone at tt_1v80_27 with ``signoff
-sim``. The worst corner is named in each row. Rows marked own are the
+wire loads, except q_sweep, which comes from the CI run that followed on a
+clean clone. The worst corner is named in each row. Rows marked own are the
 project's additions to the specification.
 
 =================== ========================== ======================= ===================== ========

@@ -125,6 +125,18 @@ now measures and derives its figures inside the control section.
 **Probe names.** Ports of tolvan_core take the top-level net names, so the
 filter nodes are xdut.bpo and xdut.lpo, not xdut.xcore.bpo.
 
+**File names from a vector.** In q_sweep, ``wrdata q_sweep_$&code.txt`` was
+read as the vector ``code.txt``, so the sixteen runs wrote nothing and the row
+had no value in the first signoff run. The records are now written without an
+extension.
+
+**Operating points.** Gmin stepping fails at every operating point of the
+whole circuit, and source stepping or ngspice's transient fallback finds it.
+The signoff run notes the transient fallback for lp_ac, mismatch, thd, bp_q,
+ringdown and vcm_notch at some corners, where a node may be unsettled. The
+loops bench skips gmin stepping to save time. Which node resists Newton's
+method has not been found yet.
+
 **Ideal bench loads on VBREF.** Returning the IDAC test load to VBREF pulled
 VBREF up to VDD - 0.1 V, since VBREF is a high-impedance replica. The bias
 and OTRA benches return it to a copy of VBREF, as the VB buffer does in the
@@ -181,3 +193,12 @@ therefore correct one code, and above 1.0 pF it costs the OTRA2 loop its
 large-signal stability. Meeting the rows needs an OTRA whose output stage has
 a gain well above one into the 500 Ohm pair load, which means more output
 current than the supply row leaves in this cut.
+
+1.8 Mismatch
+------------
+
+In the 40-sample run at ss, 1.62 V and 27 C the f0 shifts lean positive
+(mean 8%, worst 18.6%, 11 samples over 10%). Mismatch alone should shift f0
+either way, so a systematic difference between the sample runs and the
+mismatch-free run (bench mismatch sets MC_MM_SWITCH to 0 for the second
+analysis) is suspected and has not been examined yet.

@@ -1,6 +1,6 @@
 # Tolvan
 
-Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and all-pass) for the receive front end of a power-line modem, in SKY130 at 1.62 to 1.98 V and -40 to 85 C. It is a Fleischer-Tow filter of three OTRAs whose resistors are MOS-C pairs of nfet_01v8_lvt devices in triode. The pair gates are driven from resistor-string DACs, so f0 is tuned from 0.4 to 2.4 MHz at typical by a 5-bit code and Q from 0.5 to 5 by a 4-bit code, independently. This is the first cut on transistors: every block is a hand-written SPICE netlist of kit devices, the control logic is synthesised onto sky130_fd_sc_hd, and nothing is drawn yet. The datasheet is doc/datasheet.rst.
+Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and all-pass) for the receive front end of a power-line modem, in SKY130 at 1.62 to 1.98 V and -40 to 85 C. It is a Fleischer-Tow filter of three OTRAs whose resistors are MOS-C pairs of nfet_01v8_lvt devices in triode. The pair gates are driven from resistor-string DACs, so f0 is tuned from 0.39 to 2.0 MHz at typical (the plan is 0.4 to 2.4 MHz) by a 5-bit code and Q from 0.5 to 5 by a 4-bit code, independently. This is the first cut on transistors: every block is a hand-written SPICE netlist of kit devices, the control logic is synthesised onto sky130_fd_sc_hd, and nothing is drawn yet. The datasheet is doc/datasheet.rst.
 
 ```
                  +------------------------------------------------+
@@ -20,7 +20,7 @@ Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/tolvan.toml` on 2026-12-24 at the five corners (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85), on the schematic with estimated wire loads; the worst corner is named. The q_sweep figure is from `signoff sim signoff/tolvan.toml q_sweep --corner tt_1v80_27`, run after the bench's file names were mended. The last three rows are the project's own.
+Every figure below was made by `signoff run signoff/tolvan.toml` on 2026-12-24 at the five corners (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85), on the schematic with estimated wire loads; the worst corner is named. The q_sweep figure is from the CI run on a clean clone that followed, after the bench's file names were mended; every other figure was the same in both runs. The last three rows are the project's own.
 
 | Row | Bench | Limit | Worst figure | At | Status |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ Other targets are `make corners` (the main benches at every corner), `make dacs`
 
 ## Bench run times
 
-The wall time of one run of each bench in the signoff run above is given in the following table, taken from the run folders' timestamps while eight runs shared the machine's eight cores. The whole `signoff run` took 35 minutes, most of it the loops bench at the slow corners and the 40 mismatch samples, which is over the 30 minutes that CI aims at.
+The wall time of one run of each bench in the first signoff run of 2026-12-24 is given in the following table, taken from the run folders' timestamps while eight runs shared the machine's eight cores. That run took 35 minutes, most of it the loops bench at the slow corners and the 40 mismatch samples. The loops bench then dropped gmin stepping, which failed at every operating point before source stepping succeeded, and took 707 s at tt_1v80_27 and 918 s at ss_1v62_m40 in the CI run on a clean clone, which took 22 minutes in all (`.ci/run`, SIGNOFF OPEN).
 
 | Bench | tt_1v80_27 | ss_1v62_m40 |
 |---|---|---|
@@ -83,7 +83,7 @@ The wall time of one run of each bench in the signoff run above is given in the 
 | thd | 44 s | 58 s |
 | bp_q | 81 s | 96 s |
 | ringdown | 126 s | 145 s |
-| loops | 1067 s | 1770 s |
+| loops (before the change) | 1067 s | 1770 s |
 | startup | 2 s | 2 s |
 | vcm_notch | 64 s | 90 s |
 | mismatch, one sample | | 35 s |
@@ -91,5 +91,3 @@ The wall time of one run of each bench in the signoff run above is given in the 
 | notch | 19 s | |
 | supply | 22 s | |
 | noise | 11 s | |
-
-The loops bench now skips gmin stepping, which failed at every operating point before source stepping succeeded, and its time in this table predates that change.
