@@ -127,12 +127,13 @@ vcm_notch_ripple    5 mVpp or less, own        4.20 mVpp               ss_1v62_m
 At typical the low-pass f0 is 0.386, 0.937 and 2.04 MHz at codes 0, 16 and
 31 (bench lp_ac), and the band-pass Q at code 7 is 1.25. The rows model_f0,
 logic_bench, logic_reset, logic_routed and logic_slack have no bench yet.
-The misses share one cause. Each device of a pair conducts from its driving
-node to a virtual ground with about five times the pair's conductance, so
-OTRA1 drives about 500 Ohm and the OTRA output stage has a gain near one. The
-OTRAs then add excess phase that grows with f0, which raises Q, moves f0 with
-the Q code and limits the notch. Cp corrects part of it, and more Cp makes
-OTRA2 oscillate over a large signal.
+The Q misses have one known cause. Each device of a pair conducts from its
+driving node to a virtual ground with about five times the pair's
+conductance, so OTRA1 drives about 500 Ohm and the OTRA output stage has a
+gain near one. The OTRAs then add excess phase that grows with f0, which
+raises Q. Cp corrects part of it, and more Cp makes OTRA2 oscillate over a
+large signal. The f0 spread over the Q codes and the notch depth may share
+that cause, which has not been shown yet.
 
 6 Curves
 ========
