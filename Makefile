@@ -10,7 +10,7 @@ KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build ctrl dacs test check typical corners plots clean
+.PHONY: all build ctrl layout dacs test check typical corners plots clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at typical
@@ -25,7 +25,7 @@ typical: build
 # Logic as kit cells
 # ------------------------------------------------------------------------------
 
-build: ctrl
+build: ctrl layout
 
 ctrl: build/tolvan_ctrl.spice
 
@@ -37,11 +37,24 @@ build/tolvan_ctrl.spice: build/ctrl/tolvan_ctrl.json scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py $< $(KIT_SPICE) $@
 
 # ------------------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------------------
+
+layout: build/layout/tolvan_core.gds
+
+build/layout/tolvan_core.gds: layout/core.py spice/tolvan_core.spice spice/tolvan_otra.spice spice/tolvan_pair.spice
+	$(PYTHON) layout/core.py
+
+# Layout picture for the datasheet
+doc/core_layout.png: build/layout/tolvan_core.gds layout/picture.py
+	$(PYTHON) layout/picture.py
+
+# ------------------------------------------------------------------------------
 # Generated tuning strings, committed beside their generator
 # ------------------------------------------------------------------------------
 
 dacs:
-	$(PYTHON) scripts/dac_strings.py --dv16 0.176 --idac 10e-6
+	$(PYTHON) scripts/dac_strings.py --dv16 0.1025 --idac 10.8e-6 --span 4.2
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -65,7 +78,7 @@ corners: build
 	    --corner tt_1v80_27,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,ff_1v98_85
 
 # Datasheet curves from a typical run of lp_ac and q_sweep
-plots: build
+plots: build doc/core_layout.png
 	$(SIGNOFF) sim signoff/tolvan.toml lp_ac q_sweep --corner tt_1v80_27 --out build/plots
 	$(PYTHON) scripts/plots.py build/plots/spec --corner tt_1v80_27 --out doc
 

@@ -15,7 +15,7 @@ Tolvan f0 and Q string DACs, tap levels and settling
 * Parameters
 * ------------------------------------------------------------------------------
 
-.param idac  = 10u
+.param idac  = 10.8u
 .param vbref = 1.25
 .param vafq  = 0.2
 .param rsel  = 200

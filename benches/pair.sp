@@ -15,7 +15,7 @@ Tolvan pair conductance, linearity and gate capacitance
 * ------------------------------------------------------------------------------
 
 .param vcm    = {0.309*vdd}
-.param margin = 0.15
+.param margin = 0.2
 .param dvd    = 0.01
 
 * ------------------------------------------------------------------------------
@@ -73,8 +73,8 @@ let g = ((i(Vn1) - i(Vp1)) - (i(Vn2) - i(Vp2))) / (v(dp) - v(dm))
 meas dc g_50mv_siemens  find g at=0.05
 meas dc g_120mv_siemens find g at=0.12
 meas dc g_250mv_siemens find g at=0.25
-* two pairs in parallel set f0 on 10 pF
-let gf1mhz    = 2 * 3.14159265 * 1e6 * 10e-12 / 2
+* two pairs in parallel set f0 on C1 = C2 of 6.3 pF, Miller part included
+let gf1mhz    = 2 * 3.14159265 * 1e6 * 6.3e-12 / 2
 meas dc dv_1mhz_v when g=gf1mhz
 let gf1p25mhz = 1.25 * gf1mhz
 meas dc dv_1p25mhz_v when g=gf1p25mhz

@@ -40,6 +40,8 @@ Cvcms   vcms    0       10p
 .save v(vcmf) v(vcms) v(vddf) v(vdds)
 .save @m.xbiasf.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
 .save @m.xbiass.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xbiasf.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xbiass.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .tran 100n 260u 0 200n
 
@@ -54,6 +56,12 @@ meas tran vcm_fast_v find v(vcmf) at=250u
 meas tran vcm_slow_v find v(vcms) at=250u
 let ibias_ua = min(ibias_fast_ua, ibias_slow_ua)
 echo "ibias_ua = $&ibias_ua"
+
+* IDAC reference loop
+let tfast = 1e6*@m.xbiasf.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
+let tslow = 1e6*@m.xbiass.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
+meas tran itrack_fast_ua find tfast at=250u
+meas tran itrack_slow_ua find tslow at=250u
 .endc
 
 .end

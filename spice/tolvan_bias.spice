@@ -43,7 +43,6 @@ XMc3   nx    pdb   VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29
 XMc4   VBN   PD    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMc5   VBP   pdb   VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMc6   VCG   pdb   VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMc7   ni    pdb   VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------
 * VBN and VBP diodes
@@ -55,23 +54,50 @@ XMn3   VBP   ny    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4    l=2    ad=1.16
 XMbp   VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8      w=8    l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
-* IDAC output
+* IDAC reference
 * ------------------------------------------------------------------------------
 
-* L=4 for output resistance, low threshold so the output stays in
-* saturation up to VDD - 0.2 V at ss
-XMn4   ni    ny    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMpi   ni    ni    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMpo   IDAC  ni    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+* A second beta multiplier, held in strong inversion so that its current
+* follows 1 / (un Cox R^2) and the f0 taps follow 1 / (un Cox R). The main
+* loop runs in moderate inversion and keeps the OTRA currents as they were.
+XMt1   ty    ty    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2    l=16   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMt2a  tx    ty    ts    VSS  sky130_fd_pr__nfet_01v8_lvt  w=2    l=16   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMt2b  tx    ty    ts    VSS  sky130_fd_pr__nfet_01v8_lvt  w=2    l=16   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMt2c  tx    ty    ts    VSS  sky130_fd_pr__nfet_01v8_lvt  w=2    l=16   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMt2d  tx    ty    ts    VSS  sky130_fd_pr__nfet_01v8_lvt  w=2    l=16   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRt1   ts    rt1   VSS        sky130_fd_pr__res_high_po_1p41 l=52
+XRt2   rt1   rt2   VSS        sky130_fd_pr__res_high_po_1p41 l=52
+XRt3   rt2   rt3   VSS        sky130_fd_pr__res_high_po_1p41 l=52
+XRt4   rt3   VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=52
+XMtp1  tx    tx    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=32   l=2    ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMtp2  ty    tx    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=32   l=2    ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* start-up, as for the main loop
+XMts1  tx    tst   ty    VSS  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMts2  tst   PD    VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=8    ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMts3  tst   ty    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2    l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* power-down clamps
+XMc7   tx    pdb   VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMc8   ty    PD    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMc9   tst   PD    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output, about twice the branch current (1.83 to 1.92 with the drain
+* voltage), wide for 0.15 V of compliance at ss
+XMto1  IDAC  tx    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=32   l=2    ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMto2  IDAC  tx    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=32   l=2    ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ------------------------------------------------------------------------------
 * VBREF replica
 * ------------------------------------------------------------------------------
 
-* VBREF = VCM + Vgs of a pair-type device + IREF-scaled margin across XRm
+* VBREF = VCM + Vgs of a regular nfet_01v8 + IREF x XRm. The regular device
+* sits about 0.165 V above the pair's lvt threshold at every corner, which
+* holds most of the margin without a temperature slope. The rest comes from
+* XRm, which is PTAT, so the margin is least at ss_1v62_m40.
 XMpr   VBREF VBP   VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
-XRm    VBREF nrg   VSS        sky130_fd_pr__res_high_po_0p35 l=120
-XMrg   nrg   nrg   VCM   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XRm    VBREF nrg   VSS        sky130_fd_pr__res_high_po_0p35 l=49
+XMrg   nrg   nrg   VCM   VSS  sky130_fd_pr__nfet_01v8      w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * VCG booster replica

@@ -8,9 +8,10 @@
 * Matched triode devices
 * ------------------------------------------------------------------------------
 
-* W/L 1.0 and W*L 16 um2. Two in parallel make the F unit, which gives
-* 1 MHz at the middle code with about 0.12 V of VA - VB.
-XMA  D  GA  N  VSS  sky130_fd_pr__nfet_01v8_lvt  W=4  L=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMB  D  GB  P  VSS  sky130_fd_pr__nfet_01v8_lvt  W=4  L=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* W/L 0.7, so the F unit (two in parallel) has W/L 1.4 and W*L 50 um2. It
+* gives 1 MHz on 6.3 pF with about 0.105 V of VA - VB at tt, which leaves
+* the top f0 code inside the IDAC compliance at ss_1v62_85.
+XMA  D  GA  N  VSS  sky130_fd_pr__nfet_01v8_lvt  W=4.2  L=6  ad=1.218  as=1.218  pd=8.98  ps=8.98
+XMB  D  GB  P  VSS  sky130_fd_pr__nfet_01v8_lvt  W=4.2  L=6  ad=1.218  as=1.218  pd=8.98  ps=8.98
 
 .ends tolvan_pair
