@@ -10,7 +10,9 @@ hand calculation and without simulation. The findings below are the failing
 cases found, with the fix taken into the plan and the bench or row that must
 show the fix. Figures in the failing cases are the review's estimates. DR16
 and DR17 come from a second reading of the plan, and both held when
-simulated.
+simulated. DR18 to DR22 come from the review of the revision that followed
+the first cut, again by hand calculation against the specification and the
+whole plan.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +140,61 @@ simulated.
      - tolvan_vcm sources and sinks 200 uA peak at 1 MHz with a class-AB
        output and an RC damper, within 5 mVpp.
      - Benches vcm and vcm_notch; row vcm_notch_ripple
+   * - DR18
+     - A small Cc in every OTRA raises the integrator loops' flat gain
+       C1 / (Cc (1 + 1/A)) from 3.7 to 16.7 and moves their crossover from
+       about 88 MHz to about 1 GHz, past the input-stage poles near 300 and
+       700 MHz. OTRA1 in BP mode, F0 = 16, Q code 7, ss at 27 C keeps 5 to 9
+       degrees.
+     - Blocking
+     - Only OTRA2 gets the small Cc. OTRA1 and OTRA3 keep a crossover near
+       100 MHz with Cc (1 + 1/A) counted into C1 and C2, so tolvan_otra
+       brings out its gain node and tolvan_core places each Cc. A lead with
+       a fixed time constant, if needed, goes in series with C2 only.
+     - Row otra_phase_margin in every mode at F0 = 0 and 31; rows
+       q_sweep_f0, ringdown_q_min, ringdown_q_max
+   * - DR19
+     - At a VB margin m of 0.15 V the B device's node end sits in moderate
+       inversion at the top of a +-0.10 V swing, and in LP mode R5 and R2
+       feed OTRA3 opposite voltages, so their HD2 adds. LP, F0 = 16, Q code
+       4, 200 mVpp at 100 kHz, ss_1v62_85 gives about -29 dBc.
+     - Blocking
+     - m of 0.20 V or more at both ss_1v62 corners, its floor from a
+       single-pair HD2 bench. The input pairs R4A, R4B, R5 and R6 run A into
+       P and B into N, which negates every transfer function and cancels the
+       R5 and R2 terms.
+     - Single-pair HD2 bench at both ss_1v62 corners; rows thd_1v62,
+       thd_1v80_stretch
+   * - DR20
+     - At -40 C the DAC holds G rather than the pair constant, so the pairs'
+       common-mode load is 4.7 to 5.9 times G at the middle code and 10 to
+       13 times at F0 = 0. BP, Q = 1, F0 = 16, ss_1v62_m40 needs 460 to
+       590 uA of output-stage current for A = 5, which puts typical at
+       1.32 mA or more.
+     - Blocking
+     - C1 and C2 with Cc counted fall to about 6 pF, which cuts every load
+       by 40%. The output stages are sized for A of 3 or more from their
+       loads at ss_1v62_m40 and ff_1v98_m40 with F0 = 0 and 31, with gm per
+       unit current taken from the output-stage bench.
+     - Bench otra_out; row supply_current; bench otra (A into its filter
+       load at every corner)
+   * - DR21
+     - The largest-input table lets nodes leave VCM +- 0.10 V. HP at Q code
+       4 and 283 mVpp swings the BP node +-0.18 V at typical, and LP at Q
+       code 15 swings OUT +-0.50 V at 200 mVpp.
+     - Lesser
+     - The largest input per mode and Q code is 200 mVpp divided by the
+       largest node gain.
+     - Run of every mode at its largest input at typical, recorded in the
+       datasheet
+   * - DR22
+     - The 10 mV floor on VAQ - VB fails by construction. At F0 = 0 and Q
+       code 15 VAQ - VB is 3 to 5 mV, against about 1 mV sigma of buffer
+       offset and as much again from the OTRA's common-mode rejection. BP,
+       F0 = 0, Q code 15, ss_1v62_m40 oscillates near 0.4 MHz at about 1.3
+       sigma.
+     - Lesser
+     - R1, R4A and R4B split into widths switched by Q[3], so the Q string
+       fraction and VAQ - VB stay larger.
+     - Run of BP at F0 = 0 and Q code 15 with 40 mismatch samples at
+       ss_1v62_m40 and ff_1v98_m40, outside CI

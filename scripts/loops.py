@@ -26,7 +26,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 
 # Loop name, the subcircuit that holds the driver, the driving instance, the index of its output node
-OTRA_LOOPS = [("otra1", "tolvan_core", "xotra1", 2), ("otra2", "tolvan_core", "xotra2", 2), ("otra3", "tolvan_core", "xotra3", 2)]
+# and of its gain node
+OTRA_LOOPS = [("otra1", "tolvan_core", "xotra1", 2, 3), ("otra2", "tolvan_core", "xotra2", 2, 3),
+              ("otra3", "tolvan_core", "xotra3", 2, 3)]
 BUFFER_LOOPS = [("buffer", "tolvan_buffer", None, None), ("vcm", "tolvan_vcm", None, None)]
 BUFFER_INSTANCES = {"buffer": ["xbufb", "xbuff", "xbufq"], "vcm": ["xvcm"]}
 
@@ -127,6 +129,28 @@ def probe_instance(text, subckt, drivers, tag):
     return text[:start] + "\n".join(lines) + text[end:]
 
 
+def miller_drivers(text, subckt, instance, output, gain):
+    """The OTRA instance and every two-terminal element from its output to its gain node.
+
+    tolvan_core places each OTRA's Miller capacitor outside the OTRA. It moves
+    onto the probe node with the OTRA's output, so the OTRA's own
+    compensation loop stays closed and only the loop through the filter is
+    broken.
+    """
+    start, end = subckt_span(text, subckt)
+    lines = joined_lines(text[start:end])
+    hits = [line.split() for line in lines if line.split() and line.split()[0].lower() == instance]
+    if len(hits) != 1:
+        raise LoopError(f"{len(hits)} instances {instance} in {subckt}, one needed")
+    z_net, g_net = hits[0][1 + output], hits[0][1 + gain]
+    drivers = [(instance, output)]
+    for line in lines[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) == 4 and words[0][0].lower() in "xc" and {words[1], words[2]} == {z_net, g_net}:
+            drivers.append((words[0].lower(), words.index(z_net) - 1))
+    return drivers
+
+
 def output_drivers(text, subckt, port):
     """The instances in a subcircuit that drive its output port, with the index of that node.
 
@@ -160,8 +184,8 @@ def output_drivers(text, subckt, port):
 def probed_netlists(cells_text, core_text):
     """Cells and core with every probe in place, and the probe names in the order of the loops."""
     probes = {}
-    for name, subckt, instance, index in OTRA_LOOPS:
-        core_text = probe_instance(core_text, subckt, [(instance, index)], name)
+    for name, subckt, instance, output, gain in OTRA_LOOPS:
+        core_text = probe_instance(core_text, subckt, miller_drivers(core_text, subckt, instance, output, gain), name)
         probes[name] = ("xdut.xcore", name)
     for name, subckt, _, _ in BUFFER_LOOPS:
         port = "OUT" if subckt == "tolvan_buffer" else "VCM"

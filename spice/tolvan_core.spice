@@ -10,15 +10,32 @@
 * ------------------------------------------------------------------------------
 
 * lossy integrator
-Xotra1  P1 N1 BPO  VCG VBN VBP VDD VSS  tolvan_otra
+Xotra1  P1 N1 BPO  G1 VCG VBN VBP VDD VSS  tolvan_otra
 * middle amplifier
-Xotra2  P2 N2 OUT  VCG VBN VBP VDD VSS  tolvan_otra
+Xotra2  P2 N2 OUT  G2 VCG VBN VBP VDD VSS  tolvan_otra
 * integrator
-Xotra3  P3 N3 LPO  VCG VBN VBP VDD VSS  tolvan_otra
+Xotra3  P3 N3 LPO  G3 VCG VBN VBP VDD VSS  tolvan_otra
+
+* ------------------------------------------------------------------------------
+* Miller capacitors, 10 x 10 um MIM units of about 0.2 pF
+* ------------------------------------------------------------------------------
+
+* Integrators 0.4 pF. Cc (1 + 1/A), about 1 pF at typical, is counted into
+* C1 and C2.
+XCc1_1  G1  BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XCc1_2  G1  BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XCc3_1  G3  LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XCc3_2  G3  LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+* Middle amplifier 0.2 pF, since its lag at f0 grows with Cc (1 + 1/A)
+XCc2_1  G2  OUT  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
 
 * ------------------------------------------------------------------------------
 * MOS-C pairs, half units
 * ------------------------------------------------------------------------------
+
+* The input pairs R4A, R4B, R5 and R6 run A into P and B into N, which
+* negates every transfer function. In LP mode OUT is then in phase with IN,
+* and the even-order errors of R5 and R2 into OTRA3 cancel.
 
 * R1, 2 G_F on VAQ, Q damping
 XR1a    BPO P1 N1  VAQ  VB   VSS  tolvan_pair
@@ -36,23 +53,23 @@ XR3c    LPO P1 N1  VAF  VB   VSS  tolvan_pair
 XR3d    LPO P1 N1  VAF  VB   VSS  tolvan_pair
 
 * R4A, 2 G_F on VAQ, switched
-XR4Aa   IN  P1 N1  GA4A GB4A VSS  tolvan_pair
-XR4Ab   IN  P1 N1  GA4A GB4A VSS  tolvan_pair
-XR4Ac   IN  P1 N1  GA4A GB4A VSS  tolvan_pair
-XR4Ad   IN  P1 N1  GA4A GB4A VSS  tolvan_pair
+XR4Aa   IN  N1 P1  GA4A GB4A VSS  tolvan_pair
+XR4Ab   IN  N1 P1  GA4A GB4A VSS  tolvan_pair
+XR4Ac   IN  N1 P1  GA4A GB4A VSS  tolvan_pair
+XR4Ad   IN  N1 P1  GA4A GB4A VSS  tolvan_pair
 
 * R4B, 2 G_F on VAQ, switched, all-pass only
-XR4Ba   IN  P1 N1  GA4B GB4B VSS  tolvan_pair
-XR4Bb   IN  P1 N1  GA4B GB4B VSS  tolvan_pair
-XR4Bc   IN  P1 N1  GA4B GB4B VSS  tolvan_pair
-XR4Bd   IN  P1 N1  GA4B GB4B VSS  tolvan_pair
+XR4Ba   IN  N1 P1  GA4B GB4B VSS  tolvan_pair
+XR4Bb   IN  N1 P1  GA4B GB4B VSS  tolvan_pair
+XR4Bc   IN  N1 P1  GA4B GB4B VSS  tolvan_pair
+XR4Bd   IN  N1 P1  GA4B GB4B VSS  tolvan_pair
 
 * R5, G_F / 2, switched, equal to R2 for unity LP gain
-XR5a    IN  P3 N3  GA5  GB5  VSS  tolvan_pair
+XR5a    IN  N3 P3  GA5  GB5  VSS  tolvan_pair
 
 * R6, G_F, switched, equal to R8
-XR6a    IN  P2 N2  GA6  GB6  VSS  tolvan_pair
-XR6b    IN  P2 N2  GA6  GB6  VSS  tolvan_pair
+XR6a    IN  N2 P2  GA6  GB6  VSS  tolvan_pair
+XR6b    IN  N2 P2  GA6  GB6  VSS  tolvan_pair
 
 * R7, G_F
 XR7a    BPO P2 N2  VAF  VB   VSS  tolvan_pair
@@ -63,50 +80,60 @@ XR8a    OUT P2 N2  VAF  VB   VSS  tolvan_pair
 XR8b    OUT P2 N2  VAF  VB   VSS  tolvan_pair
 
 * ------------------------------------------------------------------------------
-* Integrating capacitors, 6 x 1.28 pF units each
+* Integrating capacitors, 20 units each
 * ------------------------------------------------------------------------------
 
 * Top plate on the OTRA input, bottom plate on the low-impedance output.
-* Each integrating OTRA adds about 2.7 pF of its own, so 7.7 pF here makes
-* the 10 pF that the tuning range is set for.
-XC1a    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC1b    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC1c    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC1d    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC1e    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC1f    N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
+* With the Miller capacitance of OTRA1 and OTRA3 referred to the input, each
+* integrator holds about 6.2 pF.
+XC1_1   N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_2   N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_3   N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_4   N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_5   N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_6   N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_7   N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_8   N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_9   N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_10  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_11  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_12  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_13  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_14  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_15  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_16  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_17  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_18  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_19  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC1_20  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
 
-XC2a    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC2b    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC2c    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC2d    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC2e    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
-XC2f    N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=25 L=25
+XC2_1   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_2   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_3   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_4   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_5   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_6   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_7   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_8   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_9   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_10  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_11  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_12  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_13  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_14  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_15  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_16  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_17  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_18  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_19  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_20  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
 
 * ------------------------------------------------------------------------------
 * Excess-phase correction of the middle amplifier
 * ------------------------------------------------------------------------------
 
-* The pair load of about 500 Ohm leaves the OTRA output stage with a gain
-* near one, so OTRA2 lags as if loaded by about three times its Cc. Cp of
-* 1.0 pF cancels part of that lag. From 1.4 pF up, OTRA2 oscillated near
-* 18 MHz over part of a 200 mVpp cycle at typical, although its loop read
-* 53 degrees at the quiescent point.
-XCp     P2 OUT  sky130_fd_pr__cap_mim_m3_1  W=22 L=22
-
-* ------------------------------------------------------------------------------
-* Wire loads, estimated
-* ------------------------------------------------------------------------------
-
-Cw1     N1  VSS  40f
-Cw2     P1  VSS  40f
-Cw3     N2  VSS  30f
-Cw4     P2  VSS  30f
-Cw5     N3  VSS  30f
-Cw6     P3  VSS  30f
-Cw7     BPO VSS  60f
-Cw8     OUT VSS  60f
-Cw9     LPO VSS  40f
-Cw10    IN  VSS  60f
+XCp_1   P2  OUT  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XCp_2   P2  OUT  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XCp_3   P2  OUT  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
 
 .ends tolvan_core

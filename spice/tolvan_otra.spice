@@ -2,7 +2,7 @@
 * tolvan_otra.spice   Operational transresistance amplifier
 * ==============================================================================
 
-.subckt tolvan_otra P N Z VCG VBN VBP VDD VSS
+.subckt tolvan_otra P N Z G VCG VBN VBP VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input sinks
@@ -60,19 +60,19 @@ XMgl2  gb    gd1   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4    ad=0.58
 
 * Output pair, sized for 165 uA peak at ss cold
 XMpo   Z     a     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=37   l=1    ad=10.73 as=10.73 pd=74.58  ps=74.58
-XMno   Z     b     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=1    ad=11.6  as=11.6  pd=80.58  ps=80.58
+XMno   Z     G     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=1    ad=11.6  as=11.6  pd=80.58  ps=80.58
 
 * Floating class-AB control, XMpf in its own well
-XMpf   b     vp2   a     a    sky130_fd_pr__pfet_01v8_lvt  w=10.7 l=0.5  ad=3.1   as=3.1   pd=21.98  ps=21.98
-XMnf   a     vn2   b     VSS  sky130_fd_pr__nfet_01v8_lvt  w=4.3  l=0.5  ad=1.25  as=1.25  pd=9.18   ps=9.18
+XMpf   G     vp2   a     a    sky130_fd_pr__pfet_01v8_lvt  w=10.7 l=0.5  ad=3.1   as=3.1   pd=21.98  ps=21.98
+XMnf   a     vn2   G     VSS  sky130_fd_pr__nfet_01v8_lvt  w=4.3  l=0.5  ad=1.25  as=1.25  pd=9.18   ps=9.18
 
 * Floating-control current, about 3.5 uA
 * XMsa feeds c2, where the boosted cascode hides its drain resistance from a,
-* and XMsb draws the same current from b through the cascode XMsc. Both copy
+* and XMsb draws the same current from G through the cascode XMsc. Both copy
 * XMsp through XDpa, so they cancel to within mirror matching.
 XMsa   c2    pm    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=15   l=1.5  ad=4.35  as=4.35  pd=30.58  ps=30.58
 XMsb   bc    nm    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=10.6 l=1    ad=3.07  as=3.07  pd=21.78  ps=21.78
-XMsc   b     VBN   bc    VSS  sky130_fd_pr__nfet_01v8_lvt  w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+XMsc   G     VBN   bc    VSS  sky130_fd_pr__nfet_01v8_lvt  w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * Translinear loops set the output quiescent current to about 2.5 x IREF
 XDpa   pm    pm    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=8.5  l=1.5  ad=2.47  as=2.47  pd=17.58  ps=17.58
@@ -82,21 +82,5 @@ XMsp   vp2   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1.6  l=4    ad=0.46
 XMsn   vn2   pm    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=8.5  l=1.5  ad=2.47  as=2.47  pd=17.58  ps=17.58
 XDnb   vn2   vn2   nm    VSS  sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.5  ad=0.93  as=0.93  pd=6.98   ps=6.98
 XDna   nm    nm    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=6    l=1    ad=1.74  as=1.74  pd=12.58  ps=12.58
-
-* ------------------------------------------------------------------------------
-* Miller compensation
-* ------------------------------------------------------------------------------
-
-* All of the Miller capacitance on the NMOS gate. The slower b path keeps
-* the integrator loops below the input-stage peak near 300 MHz.
-XCcb   Z     b                sky130_fd_pr__cap_mim_m3_1   w=21   l=21
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-Cwa    a     VSS   20f
-Cwd    d1    VSS   20f
-Cwz    Z     VSS   20f
 
 .ends tolvan_otra

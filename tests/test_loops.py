@@ -100,9 +100,13 @@ Xf fb VCM tail VDD sky130_fd_pr__pfet_01v8 W=1 L=1
 """
 
 CORE = """.subckt tolvan_core IN OUT BPO LPO VDD VSS
-Xotra1 P1 N1 BPO VCG VBN VBP VDD VSS tolvan_otra
-Xotra2 P2 N2 OUT VCG VBN VBP VDD VSS tolvan_otra
-Xotra3 P3 N3 LPO VCG VBN VBP VDD VSS tolvan_otra
+Xotra1 P1 N1 BPO G1 VCG VBN VBP VDD VSS tolvan_otra
+Xotra2 P2 N2 OUT G2 VCG VBN VBP VDD VSS tolvan_otra
+Xotra3 P3 N3 LPO G3 VCG VBN VBP VDD VSS tolvan_otra
+XCc2_1 G2 OUT sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCc2_2 G2 OUT sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCp P2 OUT sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XR8a OUT P2 N2 VAF VB VSS tolvan_pair
 .ends tolvan_core
 """
 
@@ -114,6 +118,8 @@ def test_probes_go_on_the_drivers_only():
     assert "Xn lpx_vcm gn VSS VSS" in cells and "Xp lpx_vcm gp VDD VDD" in cells
     assert "Xf fb VCM tail VDD" in cells
     assert "Xotra2 P2 N2 lpx_otra2" in core and "Vlp_otra2 lpx_otra2 OUT dc 0 ac 0" in core
+    assert "XCc2_1 G2 lpx_otra2" in core and "XCc2_2 G2 lpx_otra2" in core
+    assert "XCp P2 OUT" in core and "XR8a OUT P2" in core
     assert set(probes) == {"otra1", "otra2", "otra3", "buffer_bufb", "buffer_buff", "buffer_bufq", "vcm_vcm"}
 
 
