@@ -62,6 +62,22 @@ the top mirror in triode at ff_1v98_85, and the class-AB replica stack left
 its source in triode at ss_1v62_m40. The output PMOS is W=60, the mirror
 W=20 L=1, and the NMOS side uses lvt devices.
 
+1.3 Tuning DACs and mode switches
+---------------------------------
+
+**Resistor heads.** At narrow widths the contact head of res_high_po (about
+690 Ohm at 0.35 um) is larger than the smallest f0 step (392 Ohm). The f0
+string uses 2.85 um throughout (head about 114 Ohm), and the generator
+subtracts the head when it sets each length.
+
+**Q ratios over temperature.** The head resistance has no temperature
+coefficient and the body has, so taps made of unequal lengths drift in ratio.
+The Q string is 120 equal units, so every ratio holds at every corner.
+
+**Mode switch resistance.** A pfet_01v8 of W=2 measured 8 to 22 kOhm at
+ss_1v62_m40 with lines at 1.1 to 1.2 V. At W=4 it gives 1.3 to 2.3 kOhm at
+the line levels of 1.3 to 1.5 V.
+
 1.4 OTRA
 --------
 
@@ -142,22 +158,6 @@ VBREF up to VDD - 0.1 V, since VBREF is a high-impedance replica. The bias
 and OTRA benches return it to a copy of VBREF, as the VB buffer does in the
 filter.
 
-1.3 Tuning DACs and mode switches
----------------------------------
-
-**Resistor heads.** At narrow widths the contact head of res_high_po (about
-690 Ohm at 0.35 um) is larger than the smallest f0 step (392 Ohm). The f0
-string uses 2.85 um throughout (head about 114 Ohm), and the generator
-subtracts the head when it sets each length.
-
-**Q ratios over temperature.** The head resistance has no temperature
-coefficient and the body has, so taps made of unequal lengths drift in ratio.
-The Q string is 120 equal units, so every ratio holds at every corner.
-
-**Mode switch resistance.** A pfet_01v8 of W=2 measured 8 to 22 kOhm at
-ss_1v62_m40 with lines at 1.1 to 1.2 V. At W=4 it gives 1.3 to 2.3 kOhm at
-the line levels of 1.3 to 1.5 V.
-
 1.7 Ring-down at Q code 15
 --------------------------
 
@@ -202,3 +202,80 @@ In the 40-sample run at ss, 1.62 V and 27 C the f0 shifts lean positive
 either way, so a systematic difference between the sample runs and the
 mismatch-free run (bench mismatch sets MC_MM_SWITCH to 0 for the second
 analysis) is suspected and has not been examined yet.
+
+2 Revision of the core
+======================
+
+The core was revised for corners and mismatch. The notes below keep the
+failures met in that work with their cause and fix, in the order of the
+blocks.
+
+2.1 Bias and f0 tuning
+----------------------
+
+**Moderate-inversion reference.** The f0 taps did not follow mobility because
+the beta multiplier runs at an inversion coefficient of about 10, and its
+current rose with temperature (6.8 to 9.0 uA at ss) where 1 / (un Cox R^2)
+falls. A second beta multiplier in strong inversion (nfet_01v8_lvt W=2 L=16,
+K = 4, 49 kOhm) now feeds the f0 string, and the main loop is unchanged, so
+the OTRA branch currents are as before. The spread of the block-bench f0
+estimate at the middle code fell from 3.45 to 1.74 times over the corners
+(bench bias).
+
+**Residual temperature error.** The strong-inversion reference still gives
+about 9% less f0 at 85 C than at -40 C beyond the resistor's own temperature
+coefficient. Raising its overdrive from 0.42 to 0.6 V gained only 1%. The
+code span was widened to cover the remainder (4.7% a step, code 31 at 4.2
+times code 0).
+
+**IDAC compliance.** The first IDAC mirror (pfet_01v8_lvt W=16 L=4 at
+10 uA) lost current with less than 0.2 V across it. The outputs are now
+W=32 L=2 at 5 uA each, which hold the current at 0.17 V. Because the output
+sits at another drain voltage than the diode, it gives 1.83 to 1.92 times the
+branch current, so the string generator takes the measured IDAC at tt
+(10.8 uA).
+
+**Margin slope.** With an lvt replica and a long XRm, the margin m rose by
+64 mV from -40 C to 85 C at ss, because the replica current is PTAT. A
+regular nfet_01v8 replica sits a nearly constant 0.165 V above the lvt pair
+threshold and cut the rise to about 33 mV. m is 0.204 V at ss_1v62_m40 and
+0.237 V at ss_1v62_85 (bench bias).
+
+**Pair HD2 against margin.** One pair between ideal virtual grounds at
+200 mVpp and 100 kHz (bench pair_hd2) has an HD2 null near m = 0.20 V at
+both ss_1v62 corners, rather than an HD2 that falls steadily with m. HD2 is
+-29 to -33 dB at m = 0.10 V, -48.6 to -51.7 dB at 0.175 V, about -65 dB at
+0.20 V and -40 to -43 dB at 0.30 V. The floor for m is therefore about
+0.175 V, and 0.20 V is the target.
+
+**Bench vectors.** In ngspice control loops a vector made with let inside an
+analysis plot is lost with destroy, and a vector named like a node (such as
+idac) reads the node. The benches make their vectors before the first
+analysis, fill them by index, and use names unlike any node.
+
+2.2 Core layout
+---------------
+
+**Dummies counted as devices.** Dummies with the gate on VSS and both ends on
+the input net were extracted as devices, 54 against 48 in the schematic. The
+gate now also goes to the end column, so each dummy is shorted and dropped.
+
+**Contact spacing.** Each cut was snapped to the 5 nm grid on its own, so
+cuts came out 0.175 um wide and 0.165 um apart (about 2,500 errors each of
+licon.2, ct.1_b and ct.2). The first cut of a row is snapped and the pitch
+kept on the grid.
+
+**Metal 2 spacing at the tracks.** Via2 landing pads on stubs 0.5 um apart
+left 0.13 um between them. The stub itself is now the landing.
+
+**Metal 3 area.** Lone 0.4 um via landing pads were under 0.24 um2. They are
+now 0.5 um.
+
+**Latch-up.** Fingers of 16 um left the top of the diffusion more than 15 um
+from the body tap (Magic LU.2, LU.3). Fingers are capped at 12 um.
+
+**Integrating capacitance on the extraction.** Magic reports about 11 fF of
+plate-to-plate capacitance a unit beside the 10 x 10 um units (282 fF on
+BPO to N1), and the wiring inside the OTRAs adds more. On the extracted core
+f0 at the middle code fell to 0.835 MHz at typical with 25 units each, so C1
+and C2 were cut to 20 units (0.980 MHz, bench lp_ac).

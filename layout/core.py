@@ -682,6 +682,19 @@ def main():
         strap.append((caps[name]["top"], info["top"]))
         left_width = max(left_width, 1.0 + info["width"])
         y += info["height"] + 3.0
+
+    # Core resistors above the small arrays, each end brought out on met2
+    for inst in core_devices:
+        if "res_high_po" not in inst["model"]:
+            continue
+        width = res_width(inst)
+        info = res_tile(canvas, inst, 1.0, y, width)
+        for node, (bar_y0, bar_y1) in info["bars"]:
+            point = (1.0 + width - 0.6, (bar_y0 + bar_y1) / 2)
+            canvas.via1(*point)
+            strap.append((node, point))
+        left_width = max(left_width, 1.0 + width)
+        y += info["height"] + 3.0
     x = 1.0
     big_y = y + 4.0 * len(big)
     big_height = 0.0

@@ -240,8 +240,8 @@ def control(probes, sweep="dec 10 100k 1g"):
     return lines + [".endc", ".end"], runs
 
 
-def build(folder, header, cells_path):
-    core = (ROOT / "spice" / "tolvan_core.spice").read_text()
+def build(folder, header, cells_path, core_path):
+    core = Path(core_path).read_text()
     cells_text, core_text, probes = probed_netlists(Path(cells_path).read_text(), core)
     (folder / "loops_cells.spice").write_text(cells_text)
     (folder / "loops_core.spice").write_text(core_text)
@@ -274,11 +274,13 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--core", type=Path, default=ROOT / "spice" / "tolvan_core.spice",
+                        help="core netlist with its OTRA instances, probed in place")
     args = parser.parse_args(argv)
     try:
         if not args.header or not args.netlist:
             raise LoopError("the header and the netlist of the cells are needed (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
-        runs = build(args.folder, args.header, args.netlist)
+        runs = build(args.folder, args.header, args.netlist, args.core)
         done = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=args.folder, capture_output=True, text=True)
         (args.folder / "loops.log").write_text(done.stdout + done.stderr)
         errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"(?i)^\s*error", line)]

@@ -52,6 +52,12 @@ XR3b    LPO P1 N1  VAF  VB   VSS  tolvan_pair
 XR3c    LPO P1 N1  VAF  VB   VSS  tolvan_pair
 XR3d    LPO P1 N1  VAF  VB   VSS  tolvan_pair
 
+* R9, both gates on VB, no differential conductance. It loads LPO as R1
+* and R7 load BPO, so that OTRA1 and OTRA3 refer the same Miller
+* capacitance to their inputs at every corner and Q stays as set.
+XR9a    LPO P3 N3  VB   VB   VSS  tolvan_pair
+XR9b    LPO P3 N3  VB   VB   VSS  tolvan_pair
+
 * R4A, 2 G_F on VAQ, switched
 XR4Aa   IN  N1 P1  GA4A GB4A VSS  tolvan_pair
 XR4Ab   IN  N1 P1  GA4A GB4A VSS  tolvan_pair
@@ -107,33 +113,39 @@ XC1_18  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
 XC1_19  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
 XC1_20  N1 BPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
 
-XC2_1   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_2   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_3   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_4   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_5   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_6   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_7   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_8   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_9   N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_10  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_11  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_12  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_13  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_14  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_15  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_16  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_17  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_18  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_19  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XC2_20  N3 LPO  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_1   N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_2   N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_3   N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_4   N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_5   N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_6   N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_7   N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_8   N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_9   N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_10  N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_11  N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_12  N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_13  N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_14  N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_15  N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_16  N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_17  N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_18  N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_19  N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
+XC2_20  N3 C2B  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
 
 * ------------------------------------------------------------------------------
-* Excess-phase correction of the middle amplifier
+* Excess-phase correction
 * ------------------------------------------------------------------------------
+
+* About 5 kOhm in series with C2 gives the integrator a lead of w R C2, which
+* grows with f0 as the OTRAs' own lag does. In series with C1 it would move
+* f0 with the Q code.
+XRlead  C2B LPO  VSS  sky130_fd_pr__res_high_po_1p41 l=20
+
+* Cp on OTRA2 cancels part of the lag of its own Cc, and no more than Cc,
+* to keep 45 degrees in its loop.
 
 XCp_1   P2  OUT  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XCp_2   P2  OUT  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
-XCp_3   P2  OUT  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
 
 .ends tolvan_core

@@ -8,11 +8,11 @@
 * Input sinks
 * ------------------------------------------------------------------------------
 
-* Poly sinks of about 4.1 kOhm, 110 uA at ss_1v62_m40. Their current follows
+* Poly sinks of about 4.4 kOhm, 104 uA at ss_1v62_m40. Their current follows
 * VCM / R, which varies far less over the corners than IREF, and their noise
 * is that of a resistor.
-XRp    P     VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=16.6
-XRn    N     VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=16.6
+XRp    P     VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=17.7
+XRn    N     VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=17.7
 
 * ------------------------------------------------------------------------------
 * Regulated common-gate inputs
@@ -58,9 +58,10 @@ XMgl2  gb    gd1   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4    ad=0.58
 * Class-AB output
 * ------------------------------------------------------------------------------
 
-* Output pair, sized for 165 uA peak at ss cold
-XMpo   Z     a     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=37   l=1    ad=10.73 as=10.73 pd=74.58  ps=74.58
-XMno   Z     G     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=1    ad=11.6  as=11.6  pd=80.58  ps=80.58
+* Output pair, 1.5 times the first cut, for output-stage gain into the pair
+* load at cold
+XMpo   Z     a     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=55.5 l=1    ad=16.1  as=16.1  pd=111.6  ps=111.6
+XMno   Z     G     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=60   l=1    ad=17.4  as=17.4  pd=120.6  ps=120.6
 
 * Floating class-AB control, XMpf in its own well
 XMpf   G     vp2   a     a    sky130_fd_pr__pfet_01v8_lvt  w=10.7 l=0.5  ad=3.1   as=3.1   pd=21.98  ps=21.98
