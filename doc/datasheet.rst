@@ -20,10 +20,11 @@ C1 = C2 = C (integrating capacitors plus the OTRA's own share), f0 = G_F / (2 pi
 and Q = G_F / G1, and the five responses are selected by switching the input
 pairs R4A, R4B, R5 and R6.
 
-This is a first cut on transistors. Every block is a hand-written SPICE
-netlist of kit devices, the control logic is synthesised onto
-sky130_fd_sc_hd, and nothing is drawn yet. Every figure below comes from the
-schematic with estimated wire loads.
+Every block is a hand-written SPICE netlist of kit devices, and the control
+logic is synthesised onto sky130_fd_sc_hd. The filter core (three OTRAs,
+the pairs and the capacitors) is drawn, and every whole-circuit figure below
+comes from its Magic extraction with the other blocks as schematics with
+estimated wire loads.
 
 2 Pins
 ======
@@ -40,7 +41,7 @@ OUT        output     filter output, referred to VCM
 VCM        output     signal ground, 4/13 of VDD, and the return of IN
 EN         input      high to run, low for power-down with every switch open
 MODE[2:0]  input      response, table in section 4
-F0[4:0]    input      f0 code, 0.39 to 2.0 MHz at typical, 6% a step
+F0[4:0]    input      f0 code, 0.48 to 2.09 MHz at typical, 4.7% a step
 Q[3:0]     input      Q code, table in section 4
 ========== ========== ========================================================
 
@@ -160,26 +161,43 @@ constant-gm current is least.
 ============= ===================================================== =========
 Block         Function                                              Current
 ============= ===================================================== =========
-tolvan_otra   regulated common-gate inputs, boosted cascode mirror, 316 uA
-              class-AB output (three in the core)
-tolvan_pair   MOS-C half unit, nfet_01v8_lvt W=4 L=4 a device       none
-tolvan_core   three OTRAs, 24 half units, C1 = C2 = 7.7 pF, Cp      see OTRA
+tolvan_otra   regulated common-gate inputs, boosted cascode mirror, 314 uA
+              class-AB output, gain node G brought out (three)
+tolvan_pair   MOS-C half unit, nfet_01v8_lvt W=4.2 L=6 a device     none
+tolvan_core   three OTRAs, 26 half units, C1 = C2 = 20 units of     see OTRA
+              0.2 pF, Cc, Cp, 5 kOhm lead in series with C2
 tolvan_modesw transmission gates to the gate lines or to VSS        none
-tolvan_dac_f0 32-tap res_high_po string on VB, fed by IDAC          10 uA
+tolvan_dac_f0 32-tap res_high_po string on VB, fed by IDAC          10.8 uA
 tolvan_dac_q  16-tap res_high_po string from VB to VAF              0.5 uA
 tolvan_buffer two-stage buffer for VAF, VAQ and VB (three)          52 uA
 tolvan_vcm    4/13 divider, class-AB buffer with RC damper          114 uA
-tolvan_bias   beta multiplier with start-up, VB and VCG replicas    69 uA
+tolvan_bias   beta multiplier with start-up, strong-inversion IDAC  73 uA
+              reference, VB and VCG replicas
 tolvan_ctrl   combinational decode, sky130_fd_sc_hd cells           leakage
 ============= ===================================================== =========
 
 OTRA, buffer and VCM currents are from their block benches (otra, buffer,
 vcm) and the bias current from bench bias, all at tt_1v80_27.
 
-8 Verification
+8 Layout
+========
+
+The core is drawn by layout/core.py with klayout.db and measures 314 x 235 um
+(0.074 mm2). Each pair is a common-centroid ABBA group with a dummy at each
+end, the pairs share one array of seven rows, and C1, C2, Cc and Cp are
+arrays of one 10 x 10 um cap_mim_m3_1 unit. The gate lines run on metal 2
+beside the pair array, the OTRAs are stacked on the right, and the P and N
+trunks of each OTRA run side by side on metal 3. The layout is clean in
+KLayout's and Magic's DRC and matches the schematic in Netgen
+(``signoff run signoff/tolvan_core.toml``).
+
+.. image:: core_layout.png
+
+9 Verification
 ==============
 
 Every figure is judged by ``signoff run signoff/tolvan.toml`` at the corners
-of section 3, and only its last line SIGNOFF PASS is a sign-off. Figures
+of section 3, and the drawn core alone by ``signoff run
+signoff/tolvan_core.toml``. Only the last line SIGNOFF PASS is a sign-off. Figures
 not yet met, and parts not yet built, are listed in signoff/pending, which
 CI prints after every run.

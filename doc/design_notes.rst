@@ -279,3 +279,97 @@ plate-to-plate capacitance a unit beside the 10 x 10 um units (282 fF on
 BPO to N1), and the wiring inside the OTRAs adds more. On the extracted core
 f0 at the middle code fell to 0.835 MHz at typical with 25 units each, so C1
 and C2 were cut to 20 units (0.980 MHz, bench lp_ac).
+
+2.3 OTRA and operating point
+----------------------------
+
+**Output-stage gain of 3.** The plan asked for an output-stage gain A of 3 or
+more into the pairs' common-mode load. An output pair of XMpo W=138 and
+XMno W=150 (L=0.5) idled at 78 uA at ss_1v62_m40 (165 uA at typical) and
+reached A = 3.27 with 40.9 mS per mA (bench otra_out). The integrator loop
+then crossed near 300 MHz with -36 to -42 degrees of margin, and neither
+7 pF of Cc on the NMOS gate nor Cc from a to G or to Z moved the crossing,
+because the PMOS gate reaches Z around the floating class-AB pair. The
+integrator crossover is about gm_out / (2 pi Cc), and the part of the
+input-referred Miller capacitance that moves with the load is about
+G_load / (2 pi f_c) whatever Cc is. A gain of 3 would need Cc near the whole
+integrating capacitance, so it was dropped.
+
+**Output stage at 1.5 times.** XMpo and XMno were widened 1.5 times (W=55.5
+and 60) and the input sinks lengthened from L=16.6 to 17.7 to pay for it.
+The input-referred Miller capacitance of the integrator position at
+ss_1v62_m40 fell from 4.57 to 3.52 pF (bench otra), and the integrator loop
+keeps 94 degrees there. The supply at typical is 1.274 mA on the schematic.
+
+**Booster size.** A W=10 L=3 booster with a W=4 L=4 load lowered the OTRA
+bench noise by 17% at typical, but its gate capacitance lowered the input's
+inductive resonance and the integrator gain margin fell to -1.3 dB at
+ss_1v62_m40 and -1.9 dB at ff_1v98_m40. The booster was returned to W=5 L=2.
+The VCG replica sets each booster's current to that of its device at a
+gate-source voltage of VCM, 0.45 uA at ss_1v62_m40 and 13 uA at ff_1v98_85,
+so widening gives no more gm at cold without more current everywhere.
+
+**Gate-line order at the operating point.** Every pair conducts as VA - VB.
+During gmin stepping the shunt on the roughly 250 DAC string nodes starves
+the Q string (233 kOhm) and the f0 string, so VAQ and VAF sit up to 0.66 V
+below VB. The pair conductances then turn negative, the filter's DC loop
+turns positive and OTRA1 latches at a rail through R1. A sweep of an ideal
+VAQ at typical with code 31 shows the hysteresis: the latched branch ends in
+a fold near VAQ = VB - 0.04 V, and Newton's method can't jump from it to the
+linear point. Ideal sources on VAF, VAQ or TAPF let dynamic gmin stepping
+converge, and ideal VB does not. A Q string of 2.85 um units (58 kOhm)
+still needed the transient fallback at tt_1v80_27 and ss_1v62_m40 on the
+extracted core and was not kept. The mend stays open in signoff/pending.
+
+2.4 Excess phase and Q
+----------------------
+
+The Q error of the first cut has two parts. The lag of the OTRAs grows with
+f0, and the input-referred Miller capacitance differs between OTRA1 (loaded
+by R1 and R7) and OTRA3 (loaded by R3), so C1 and C2 differ in effect and Q
+moves with the corner. The attempts below were run with benches bp_q and
+ringdown (Q code 15, F0 = 0, 16 and 31) on the schematic unless the
+extracted core is named. Units are 10 x 10 um MIM units of about 0.2 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figures
+     - Result
+   * - Cc of 4 units (OTRA1, OTRA3) and 2 units (OTRA2), Cp of 1 unit
+     - bp_q Q 1.36 at tt
+     - Q far above 1
+   * - Cc of 2, 2 and 1 units, Cp of 3 units
+     - bp_q Q 1.09, ring-down 4.9 to 6.3, notch 30.5 dB, q_sweep 3.56% at tt
+     - OTRA2 loop 29 degrees (bench loops), since Cp above Cc2 cancels its
+       dominant pole
+   * - Cp of 5 units
+     - no second-order fit at tt
+     - OTRA2 oscillates
+   * - Cc2 of 2 units, Cp of 1 unit, and a poly resistor of 6, 10 or 14 kOhm
+       in series with C2
+     - bp_q Q 1.21, 1.11 and 1.02 at tt; ring-down at 10 kOhm 6.5, 3.8 and
+       2.7
+     - the lead grows with f0 faster than the lag, so F0 = 31 is over-damped
+       once F0 = 16 is right
+   * - Cc2 and Cp of 1 unit each, 5 kOhm in series with C2
+     - bp_q Q 1.14 (tt), 1.35 (ss_1v62_m40), 1.19 (ff_1v98_m40); ring-down
+       3.8 to 6.5 at tt
+     - the cold corners stay high
+   * - as above, with the balance pair R9 (both gates on VB) on LPO
+     - bp_q Q 1.10 (tt), 1.30 (ss_1v62_m40), 1.14 (ff_1v98_m40); ring-down
+       within 3.5 to 6.5 at the three corners
+     - ss_1v62_m40 still high, where the output stage idles lowest
+   * - as above, output stage at 1.5 times, extracted core (as built)
+     - bp_q Q 1.09 (tt), 1.41 (ss_1v62_m40, transient fit; 1.25 from AC),
+       1.11 (ff_1v98_m40); ring-down 4.0 to 6.4 at the three corners; notch
+       18.3 dB at tt
+     - q_bp missed at ss_1v62_m40 and notch_depth missed
+
+The notch needs the band-pass path exact in gain and phase at f0. The lead in
+series with C2 and the balance pair shift both, and the notch fell from
+30.5 dB (Cp of 3 units, no lead) to 18.3 dB. Meeting q_bp at ss_1v62_m40 and
+the notch together needs an OTRA whose Miller capacitance referred to the
+input is small against C at every corner, which means an output stage with a
+gain well above one at cold within the supply row.

@@ -1,6 +1,6 @@
 # Tolvan
 
-Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and all-pass) for the receive front end of a power-line modem, in SKY130 at 1.62 to 1.98 V and -40 to 85 C. It is a Fleischer-Tow filter of three OTRAs whose resistors are MOS-C pairs of nfet_01v8_lvt devices in triode. The pair gates are driven from resistor-string DACs, so f0 is tuned from 0.39 to 2.0 MHz at typical (the plan is 0.4 to 2.4 MHz) by a 5-bit code and Q from 0.5 to 5 by a 4-bit code, independently. This is the first cut on transistors: every block is a hand-written SPICE netlist of kit devices, the control logic is synthesised onto sky130_fd_sc_hd, and nothing is drawn yet. The datasheet is doc/datasheet.rst.
+Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and all-pass) for the receive front end of a power-line modem, in SKY130 at 1.62 to 1.98 V and -40 to 85 C. It is a Fleischer-Tow filter of three OTRAs whose resistors are MOS-C pairs of nfet_01v8_lvt devices in triode. The pair gates are driven from resistor-string DACs, so f0 is tuned from 0.48 to 2.09 MHz at typical by a 5-bit code and Q from 0.5 to 5 by a 4-bit code, independently. Every block is a hand-written SPICE netlist of kit devices, the control logic is synthesised onto sky130_fd_sc_hd, and the filter core (three OTRAs, the pairs and the capacitors) is drawn by layout/core.py, so the whole-circuit benches simulate its Magic extraction. The datasheet is doc/datasheet.rst.
 
 ```
                  +------------------------------------------------+
@@ -49,16 +49,16 @@ Every missed row stands in signoff/pending with its reason, as do the parts not 
 
 ## Use
 
-Two commands serve the project. `make` runs the whole circuit at the typical corner (benches lp_tran, lp_ac and supply) and prints their figures. `make check` is what CI runs: it builds the logic netlist, passes the pytest tests of the measurement scripts, and runs `signoff run` on each configuration in signoff/.
+Two commands serve the project. `make` runs the whole circuit at the typical corner (benches lp_tran, lp_ac and supply) and prints their figures. `make check` is what CI runs: it builds the logic netlist and the core layout, passes the pytest tests of the measurement scripts, and runs `signoff run` on each configuration in signoff/.
 
 ```
 make          # whole circuit at tt_1v80_27, prints f0, Q, rejection and supply current
-make check    # tests, then signoff run signoff/tolvan.toml
+make check    # tests, then signoff run on signoff/tolvan.toml and signoff/tolvan_core.toml
 ```
 
-The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice, Yosys (with read_slang), Python 3 with numpy and pytest, and the SKY130 PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Rows not yet met and parts not yet built stand in signoff/pending, which CI prints after every run, so a run whose only failures are listed there ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice, Yosys (with read_slang), Magic and Netgen, Python 3 with numpy, pytest and klayout, and the SKY130 PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Rows not yet met and parts not yet built stand in signoff/pending, which CI prints after every run, so a run whose only failures are listed there ends SIGNOFF OPEN.
 
-Other targets are `make corners` (the main benches at every corner), `make dacs` (rewrites the two string DACs from scripts/dac_strings.py), `make plots` (the datasheet curves) and `make clean`.
+`make layout` draws the core into build/layout/tolvan_core.gds, and doc/core_layout.png is its picture. Other targets are `make corners` (the main benches at every corner), `make dacs` (rewrites the two string DACs from scripts/dac_strings.py), `make plots` (the datasheet curves) and `make clean`.
 
 ## Layout of the repository
 
@@ -66,10 +66,11 @@ Other targets are `make corners` (the main benches at every corner), `make dacs`
 |---|---|
 | spice/ | one subcircuit a block, and the top level tolvan.spice that only wires them |
 | rtl/ | tolvan_ctrl.sv, the combinational control |
+| layout/ | core.py, which draws tolvan_core with klayout.db, and picture.py |
 | benches/ | ngspice decks, named after the benches of the rows |
 | scripts/ | f0 and Q fit, THD, ring-down, loop gain, logic netlist writer, DAC generator, plots |
 | tests/ | pytest tests of the scripts, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | tolvan.toml, the locked limits and the pending list |
+| signoff/ | tolvan.toml (every row, whole circuit), tolvan_core.toml (the drawn core alone), the locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes |
 
 ## Bench run times
