@@ -96,58 +96,62 @@ Q = 7 in band-pass and notch modes.
 5 Performance
 =============
 
-The figures below were made by ``signoff run signoff/tolvan.toml`` on
-2026-12-24 at the five corners of section 3, on the schematic with estimated
-wire loads, except q_sweep, which comes from the CI run that followed on a
-clean clone. The worst corner is named in each row. Rows marked own are the
-project's additions to the specification.
+The figures below were made by ``signoff run signoff/tolvan.toml`` in the CI
+run on a clean clone of 2026-12-24 at the five corners of section 3, with the
+core as its Magic extraction and the other blocks as schematics with
+estimated wire loads. Bench loops probes the core's schematic. The worst
+corner is named in each row. Rows marked own are the project's additions to
+the specification.
 
 =================== ========================== ======================= ===================== ========
 Row                 Limit                      Worst figure            At                    Status
 =================== ========================== ======================= ===================== ========
-main_f0_typical     0.9 to 1.1 MHz             0.947 MHz               tt_1v80_27            met
-main_rejection      20 dB or more              29.4 dB                 ss_1v62_m40           met
-f0_reach_low        0.8 MHz or less            0.739 MHz               ff_1v98_m40           met
-f0_reach_high       1.25 MHz or more           1.144 MHz               ss_1v62_85            missed
-f0_mismatch         10% or less, 40 samples    18.6%                   ss, 1.62 V, 27 C      missed
-thd_1v62            -40 dBc or less            -36.1 dBc               ff_1v98_85, 1.62 V    missed
-q_bp                0.85 to 1.15               1.54 (1.25 at tt)       ss_1v62_m40           missed
-q_sweep_f0          3% or less                 10.3%                   tt_1v80_27            missed
-notch_depth         30 dB or more              27.7 dB                 tt_1v80_27            missed
-supply_current      1.3 mA or less             1.276 mA                tt_1v80_27            met
-otra_phase_margin   45 deg or more             61.8 deg                ss_1v62_85            met
-buffer_phase_margin 45 deg or more             70.7 deg                ff_1v98_m40           met
+main_f0_typical     0.9 to 1.1 MHz             1.013 MHz               tt_1v80_27            met
+main_rejection      20 dB or more              29.9 dB                 ff_1v98_m40           met
+f0_reach_low        0.8 MHz or less            0.660 MHz               ff_1v98_m40           met
+f0_reach_high       1.25 MHz or more           1.258 MHz               ss_1v62_m40           met
+f0_mismatch         10% or less, 40 samples    145.8%, 7 over 10%      ss, 1.62 V, 27 C      missed
+thd_1v62            -40 dBc or less            -38.9 dBc               ss_1v62_m40, 1.62 V   missed
+q_bp                0.85 to 1.15               1.41 (1.09 at tt)       ss_1v62_m40           missed
+q_sweep_f0          3% or less                 9.15%                   tt_1v80_27            missed
+notch_depth         30 dB or more              18.3 dB                 tt_1v80_27            missed
+supply_current      1.3 mA or less             1.273 mA                tt_1v80_27            met
+otra_phase_margin   45 deg or more             51.2 deg                ss_1v62_85            met
+buffer_phase_margin 45 deg or more             68.5 deg                ff_1v98_m40           met
 bias_start          2 uA or more               6.80 uA                 ss_1v62_m40           met
-thd_1v80_stretch    -50 dBc or less, stretch   -36.8 dBc               tt_1v80_27            missed
-noise_stretch       250 uVrms or less, stretch 1221 uVrms              tt_1v80_27            missed
-ringdown_q_min      3.5 or more, own           -103.6, ring grows      ss_1v62_m40           missed
-ringdown_q_max      6.5 or less, own           no decay at F0 = 31     ff_1v98_m40           missed
-vcm_notch_ripple    5 mVpp or less, own        4.20 mVpp               ss_1v62_m40           met
+thd_1v80_stretch    -50 dBc or less, stretch   -51.4 dBc               tt_1v80_27            met
+noise_stretch       250 uVrms or less, stretch 1798 uVrms              tt_1v80_27            missed
+ringdown_q_min      3.5 or more, own           4.03                    ff_1v98_m40           met
+ringdown_q_max      6.5 or less, own           6.56                    ff_1v98_85            missed
+vcm_notch_ripple    5 mVpp or less, own        2.91 mVpp               ss_1v62_m40           met
 =================== ========================== ======================= ===================== ========
 
-At typical the low-pass f0 is 0.386, 0.937 and 2.04 MHz at codes 0, 16 and
-31 (bench lp_ac), and the band-pass Q at code 7 is 1.25. The rows model_f0,
+At typical the low-pass f0 is 0.481, 1.021 and 2.09 MHz at codes 0, 16 and
+31 (bench lp_ac), and the band-pass Q at code 7 is 1.09. The rows model_f0,
 logic_bench, logic_reset, logic_routed and logic_slack have no bench yet.
-The Q misses have one known cause. Each device of a pair conducts from its
-driving node to a virtual ground with about five times the pair's
-conductance, so OTRA1 drives about 500 Ohm and the OTRA output stage has a
-gain near one. The OTRAs then add excess phase that grows with f0, which
-raises Q. Cp corrects part of it, and more Cp makes OTRA2 oscillate over a
-large signal. The f0 spread over the Q codes and the notch depth may share
-that cause, which has not been shown yet.
+The misses share one cause. Each device of a pair conducts from its driving
+node to a virtual ground with several times the pair's conductance, so each
+OTRA output stage drives a load near 1 mS with a gain near one. The OTRA
+then refers a Miller capacitance to its input that moves with the load, the
+corner and the output-stage current, and adds a lag that grows with f0. A
+resistor of 5 kOhm in series with C2 leads the lag, and the balance pair R9
+loads OTRA3 as R1 and R7 load OTRA1. At ss_1v62_m40, where the output stage
+idles lowest, Q is still 1.41, and the notch, which needs the band-pass path
+exact, is 18.3 dB. The attempts are kept in doc/design_notes.rst.
 
 6 Curves
 ========
 
-The low-pass response at the lowest, middle and highest f0 codes is shown
-below (bench lp_ac at tt_1v80_27 in the signoff run of section 5). Above
+The low-pass response of the first cut at the lowest, middle and highest f0
+codes is shown below (bench lp_ac at tt_1v80_27 in the first cut's signoff
+run). The curves have not been made again for the revised core. Above
 5 MHz the floor is VCM moving with the input current that returns through
 it. The PNG files are written by scripts/plots.py.
 
 .. image:: lp_response.png
 
-The band-pass response at five Q codes is shown below (bench q_sweep at
-tt_1v80_27, run with ``signoff sim``).
+The band-pass response of the first cut at five Q codes is shown below (bench
+q_sweep at tt_1v80_27, run with ``signoff sim``).
 
 .. image:: bp_q_codes.png
 

@@ -20,30 +20,32 @@ Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/tolvan.toml` on 2026-12-24 at the five corners (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85), on the schematic with estimated wire loads; the worst corner is named. The q_sweep figure is from the CI run on a clean clone that followed, after the bench's file names were mended; every other figure was the same in both runs. The last three rows are the project's own.
+Every figure below was made by `signoff run signoff/tolvan.toml` in the CI run on a clean clone of 2026-12-24 (`.ci/run`, 28 minutes on eight cores) at the five corners (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85). The whole-circuit benches simulate the Magic extraction of the drawn core, with the other blocks as schematics with estimated wire loads. The loops bench probes the core's schematic, because its probes sit on OTRA instances that the flat extraction does not have. The worst corner is named, and the last three rows are the project's own.
 
 | Row | Bench | Limit | Worst figure | At | Status |
 |---|---|---|---|---|---|
-| main_f0_typical | lp_tran | 0.9 to 1.1 MHz | 0.947 MHz | tt_1v80_27 | met |
-| main_rejection | lp_tran | 20 dB or more | 29.4 dB | ss_1v62_m40 | met |
-| f0_reach_low | lp_ac | 0.8 MHz or less | 0.739 MHz | ff_1v98_m40 | met |
-| f0_reach_high | lp_ac | 1.25 MHz or more | 1.144 MHz | ss_1v62_85 | missed |
-| f0_mismatch | mismatch, 40 samples | 10% or less | 18.6% | ss, 1.62 V, 27 C | missed |
-| thd_1v62 | thd | -40 dBc or less | -36.1 dBc | ff_1v98_85 at 1.62 V | missed |
-| q_bp | bp_q | 0.85 to 1.15 | 1.54 (1.25 at tt) | ss_1v62_m40 | missed |
-| q_sweep_f0 | q_sweep | 3% or less | 10.3% | tt_1v80_27 | missed |
-| notch_depth | notch | 30 dB or more | 27.7 dB | tt_1v80_27 | missed |
-| supply_current | supply | 1.3 mA or less | 1.276 mA | tt_1v80_27 | met |
-| otra_phase_margin | loops | 45 deg or more | 61.8 deg | ss_1v62_85 | met |
-| buffer_phase_margin | loops | 45 deg or more | 70.7 deg | ff_1v98_m40 | met |
+| main_f0_typical | lp_tran | 0.9 to 1.1 MHz | 1.013 MHz | tt_1v80_27 | met |
+| main_rejection | lp_tran | 20 dB or more | 29.9 dB | ff_1v98_m40 | met |
+| f0_reach_low | lp_ac | 0.8 MHz or less | 0.660 MHz | ff_1v98_m40 | met |
+| f0_reach_high | lp_ac | 1.25 MHz or more | 1.258 MHz | ss_1v62_m40 | met |
+| f0_mismatch | mismatch, 40 samples | 10% or less | 145.8% (7 of 40 over 10%) | ss, 1.62 V, 27 C | missed |
+| thd_1v62 | thd | -40 dBc or less | -38.9 dBc | ss_1v62_m40 at 1.62 V | missed |
+| q_bp | bp_q | 0.85 to 1.15 | 1.41 (1.09 at tt) | ss_1v62_m40 | missed |
+| q_sweep_f0 | q_sweep | 3% or less | 9.15% | tt_1v80_27 | missed |
+| notch_depth | notch | 30 dB or more | 18.3 dB | tt_1v80_27 | missed |
+| supply_current | supply | 1.3 mA or less | 1.273 mA | tt_1v80_27 | met |
+| otra_phase_margin | loops | 45 deg or more | 51.2 deg | ss_1v62_85 | met |
+| buffer_phase_margin | loops | 45 deg or more | 68.5 deg | ff_1v98_m40 | met |
 | bias_start | startup | 2 uA or more | 6.80 uA | ss_1v62_m40 | met |
-| thd_1v80_stretch | thd | -50 dBc or less (stretch) | -36.8 dBc | tt_1v80_27 | missed |
-| noise_stretch | noise | 250 uVrms or less (stretch) | 1221 uVrms | tt_1v80_27 | missed |
+| thd_1v80_stretch | thd | -50 dBc or less (stretch) | -51.4 dBc | tt_1v80_27 | met |
+| noise_stretch | noise | 250 uVrms or less (stretch) | 1798 uVrms | tt_1v80_27 | missed |
 | model_f0 | model | 3% or less | none | | model not built |
 | logic_bench, logic_reset, logic_routed, logic_slack | ctrl_sim, ctrl_reset, ctrl_flow | 0 failures, 0 unknowns, 0 violations, slack 0 ns or more | none | | not built |
-| ringdown_q_min | ringdown | 3.5 or more | -103.6 (the ring grows) | ss_1v62_m40 | missed |
-| ringdown_q_max | ringdown | 6.5 or less | no decay at F0 = 31 | ff_1v98_m40 | missed |
-| vcm_notch_ripple | vcm_notch | 5 mVpp or less | 4.20 mVpp | ss_1v62_m40 | met |
+| ringdown_q_min | ringdown | 3.5 or more | 4.03 | ff_1v98_m40 | met |
+| ringdown_q_max | ringdown | 6.5 or less | 6.56 | ff_1v98_85 | missed |
+| vcm_notch_ripple | vcm_notch | 5 mVpp or less | 2.91 mVpp | ss_1v62_m40 | met |
+
+The drawn core alone is judged by `signoff run signoff/tolvan_core.toml`: zero DRC errors in KLayout and Magic, an LVS match in Netgen, the planted layout fault caught by LVS, and its own row core_lp_f0 (low-pass f0 of the core with fixed gate lines, 0.40 to 2.4 MHz) at tt_1v80_27, ss_1v62_m40 and ff_1v98_m40. Every whole-circuit operating point still needs ngspice's transient fallback at some corners, which the signoff run notes and signoff/pending lists.
 
 Every missed row stands in signoff/pending with its reason, as do the parts not built yet.
 
@@ -75,20 +77,20 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ## Bench run times
 
-The wall time of one run of each bench in the first signoff run of 2026-12-24 is given in the following table, taken from the run folders' timestamps while eight runs shared the machine's eight cores. That run took 35 minutes, most of it the loops bench at the slow corners and the 40 mismatch samples. The loops bench then dropped gmin stepping, which failed at every operating point before source stepping succeeded, and took 707 s at tt_1v80_27 and 918 s at ss_1v62_m40 in the CI run on a clean clone, which took 22 minutes in all (`.ci/run`, SIGNOFF OPEN).
+The wall time of one run of each bench in the CI run above is given in the following table, taken from the run folders' timestamps while eight runs shared the machine's eight cores. Most of each whole-circuit run is the operating point, found by ngspice's transient fallback.
 
 | Bench | tt_1v80_27 | ss_1v62_m40 |
 |---|---|---|
-| lp_ac | 30 s | 62 s |
-| lp_tran | 99 s | 107 s |
-| thd | 44 s | 58 s |
-| bp_q | 81 s | 96 s |
-| ringdown | 126 s | 145 s |
-| loops (before the change) | 1067 s | 1770 s |
+| lp_ac | 117 s | 116 s |
+| lp_tran | 171 s | 149 s |
+| thd | 100 s | |
+| bp_q | 165 s | 160 s |
+| ringdown | 393 s | 382 s |
+| loops | 677 s | 752 s |
 | startup | 2 s | 2 s |
-| vcm_notch | 64 s | 90 s |
-| mismatch, one sample | | 35 s |
-| q_sweep | 173 s | |
-| notch | 19 s | |
-| supply | 22 s | |
-| noise | 11 s | |
+| vcm_notch | 155 s | 166 s |
+| mismatch, one sample | | 93 s |
+| q_sweep | 515 s | |
+| notch | 45 s | |
+| supply | 31 s | |
+| noise | 38 s | |
