@@ -142,16 +142,16 @@ exact, is 18.3 dB. The attempts are kept in doc/design_notes.rst.
 6 Curves
 ========
 
-The low-pass response of the first cut at the lowest, middle and highest f0
-codes is shown below (bench lp_ac at tt_1v80_27 in the first cut's signoff
-run). The curves have not been made again for the revised core. Above
+The low-pass response at the lowest, middle and highest f0 codes is shown
+below (bench lp_ac at tt_1v80_27 on the extracted core, run by ``make plots``
+with ``signoff sim``). Above
 5 MHz the floor is VCM moving with the input current that returns through
 it. The PNG files are written by scripts/plots.py.
 
 .. image:: lp_response.png
 
-The band-pass response of the first cut at five Q codes is shown below (bench
-q_sweep at tt_1v80_27, run with ``signoff sim``).
+The band-pass response at five Q codes is shown below (bench q_sweep at
+tt_1v80_27 on the extracted core, from the same run).
 
 .. image:: bp_q_codes.png
 
