@@ -144,9 +144,10 @@ exact, is 18.3 dB. The attempts are kept in doc/design_notes.rst.
 
 The low-pass response at the lowest, middle and highest f0 codes is shown
 below (bench lp_ac at tt_1v80_27 on the extracted core, run by ``make plots``
-with ``signoff sim``). Above
-5 MHz the floor is VCM moving with the input current that returns through
-it. The PNG files are written by scripts/plots.py.
+with ``signoff sim``). Above about 10 MHz the response rises to a floor
+near -30 dB. In the first cut that floor was VCM moving with the input
+current that returns through it, and it has not been traced again on the
+revised core. The PNG files are written by scripts/plots.py.
 
 .. image:: lp_response.png
 
