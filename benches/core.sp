@@ -42,10 +42,13 @@ Vvbp    vbp     0     {vdd - 0.9}
 Vvaf    vaf     0     {va_v}
 Vvaq    vaq     0     {va_v}
 Vvb     vb      0     {vb_v}
+Vga1s   ga1s    0     {va_v}
 Vga4a   ga4a    0     0
 Vgb4a   gb4a    0     0
+Vga4as  ga4as   0     0
 Vga4b   ga4b    0     0
 Vgb4b   gb4b    0     0
+Vga4bs  ga4bs   0     0
 Vga5    ga5     0     {va_v}
 Vgb5    gb5     0     {vb_v}
 Vga6    ga6     0     0
@@ -64,8 +67,8 @@ Rload   out     vcm   50k
 * DUT
 * ------------------------------------------------------------------------------
 
-Xdut    in out bpo lpo vaf vaq vb ga4a gb4a ga4b gb4b ga5 gb5 ga6 gb6
-+       vcg vbn vbp vdd 0  tolvan_core
+Xdut    in out bpo lpo vaf vaq vb ga1s ga4a gb4a ga4as ga4b gb4b ga4bs
++       ga5 gb5 ga6 gb6 vcg vbn vbp vdd 0  tolvan_core
 
 * ------------------------------------------------------------------------------
 * Analysis

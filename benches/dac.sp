@@ -103,6 +103,8 @@ let dvf   = vector(32)
 let aq    = vector(16)
 let iq    = vector(2)
 compose qtable values 0.5 0.55 0.6 0.65 0.707 0.8 0.9 1.0 1.2 1.4 1.7 2.0 2.5 3.0 4.0 5.0
+* half of R1 is parked from code 8, so those taps sit twice as high
+compose qgain values 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2
 
 * every f0 code
 let code = 0
@@ -177,7 +179,7 @@ echo "step_max_pct = $&step_max_pct"
 let a0  = aq[0]
 let a7  = aq[7]
 let a15 = aq[15]
-let q_err_max_pct = vecmax(abs(0.5 / aq / qtable - 1)) * 100
+let q_err_max_pct = vecmax(abs(0.5 * qgain / aq / qtable - 1)) * 100
 let q_string_ua   = iq[0] * 1e6
 let vaq_min_mv    = dv0_mv * a15
 echo "a0 = $&a0"

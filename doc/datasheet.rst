@@ -83,11 +83,14 @@ MODE  Response  Input pairs on
 ===== ========= =======================
 
 The Q code sets VAQ on a passive string between VB and VAF, so Q = 0.5 / a
-with the tap ratio a below, whatever the f0 code and process.
+with the tap ratio a below, whatever the f0 code and process. From code 8 up,
+Q[3] parks half of R1, R4A and R4B with both gates on VB and the tap ratio
+doubles, which keeps VAQ - VB twice as far from zero at the high Q codes.
 
 ====== ==== ==== ==== ==== ===== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
 Q[3:0] 0    1    2    3    4     5    6    7    8    9    10   11   12   13   14   15
 Q      0.50 0.55 0.60 0.65 0.707 0.80 0.90 1.00 1.20 1.40 1.70 2.00 2.50 3.00 4.00 5.00
+a      1.00 0.91 0.83 0.77 0.71  0.63 0.56 0.50 0.83 0.72 0.59 0.50 0.40 0.33 0.25 0.20
 ====== ==== ==== ==== ==== ===== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
 
 The middle codes are F0 = 16 with Q = 4 in low-pass mode, and F0 = 16 with
@@ -169,9 +172,10 @@ Block         Function                                              Current
 tolvan_otra   regulated common-gate inputs, boosted cascode mirror, 314 uA
               class-AB output, gain node G brought out (three)
 tolvan_pair   MOS-C half unit, nfet_01v8_lvt W=4.2 L=6 a device     none
-tolvan_core   three OTRAs, 26 half units, C1 = C2 = 20 units of     see OTRA
+tolvan_core   three OTRAs, 26 half units (6 switched by Q[3]), C1 = C2 = 20 units of     see OTRA
               0.2 pF, Cc, Cp, 5 kOhm lead in series with C2
-tolvan_modesw transmission gates to the gate lines or to VSS        none
+tolvan_modesw transmission gates to the gate lines, to VB (parked)  none
+              or to VSS
 tolvan_dac_f0 32-tap res_high_po string on VB, fed by IDAC          10.8 uA
 tolvan_dac_q  16-tap res_high_po string from VB to VAF              0.5 uA
 tolvan_buffer two-stage buffer for VAF, VAQ and VB (three)          52 uA

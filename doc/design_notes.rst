@@ -373,3 +373,23 @@ series with C2 and the balance pair shift both, and the notch fell from
 the notch together needs an OTRA whose Miller capacitance referred to the
 input is small against C at every corner, which means an output stage with a
 gain well above one at cold within the supply row.
+
+2.5 Q string split
+------------------
+
+At F0 = 0 and Q code 15 the Q string put VAQ only a tenth of VAF - VB above
+VB, 2.8 mV at ss_1v62_m40 (VAF - VB of 28 mV, bench bias). Half of R1, R4A
+and R4B is now switched by Q[3]. From code 8 up the switched halves are
+parked with both gates on VB, and the Q taps for codes 8 to 15 sit twice as
+high (0.83 down to 0.20 of VAF - VB). A parked pair has no differential
+conductance but keeps its common-mode load, so R1's load on OTRA1 does not
+step between codes 7 and 8. Opening the halves instead (gates to VSS) would
+drop that load by half and move f0 at code 8.
+
+Bench q_sweep at tt_1v80_27 gives the same Q map as before the split within
+0.6% at every code and an f0 spread of 9.10% (9.15% before). Bench dac gives
+a largest Q ratio error of 0.58% at tt_1v80_27. The fraction at code 15 is
+0.2, not the 0.3 of the plan, because code 8 (Q = 1.2) already needs 0.83 of
+the string with a split of two. The parked halves keep their own device
+mismatch, so the split halves the share of the VAQ buffer offset in G1 and
+leaves the pair mismatch and the common-mode rejection error as they were.

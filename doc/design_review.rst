@@ -195,6 +195,9 @@ whole plan.
        sigma.
      - Lesser
      - R1, R4A and R4B split into widths switched by Q[3], so the Q string
-       fraction and VAQ - VB stay larger.
+       fraction and VAQ - VB stay larger. As built, half of each is parked
+       on VB from code 8, which doubles the fraction (0.2 at code 15, not
+       the 0.3 asked) and halves the share of the VAQ buffer offset. The
+       parked halves keep their common-mode load and their device mismatch.
      - Run of BP at F0 = 0 and Q code 15 with 40 mismatch samples at
        ss_1v62_m40 and ff_1v98_m40, outside CI

@@ -66,7 +66,7 @@ CAP_PITCH    = 11.5
 RES_HEAD     = 2.16    # poly resistor terminal: 2.0 um slot and 0.08 um borders
 
 # Pair groups sharing a row of the array, in order; unlisted groups get rows of their own
-PAIR_ROWS = [["R1"], ["R3"], ["R4A"], ["R4B"], ["R2", "R5"], ["R6", "R7"], ["R8"]]
+PAIR_ROWS = [["R1", "R1S"], ["R3"], ["R4A", "R4AS"], ["R4B", "R4BS"], ["R2", "R5"], ["R6", "R7"], ["R8"]]
 
 # OTRA device rows, left to right. The inputs sit mirrored in the middle of the
 # lower row; a device missing here goes to the end of the shorter row.

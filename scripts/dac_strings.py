@@ -173,18 +173,30 @@ Q_UNITS = 120
 Q_WIDTH = 0.69
 Q_UNIT_LENGTH = 3.0
 
+# From code 8 up, half of R1 and R4A/R4B is parked, so the taps double
+Q_SPLIT_CODE = 8
+Q_SPLIT_GAIN = 2
+
+
+def q_units(code):
+    gain = Q_SPLIT_GAIN if code >= Q_SPLIT_CODE else 1
+    return round(0.5 / Q_TABLE[code] * Q_UNITS * gain)
+
 
 def q_netlist():
-    units = [round(0.5 / q * Q_UNITS) for q in Q_TABLE]
-    taps = ["VAF"] + [f"q{code}" for code in range(1, 16)]
+    units = [q_units(code) for code in range(16)]
+    levels = sorted(set(units))
+    if levels[-1] != Q_UNITS:
+        raise SystemExit("dac_strings.py: the top Q tap must be VAF")
+    node = {count: ("VAF" if count == Q_UNITS else f"q{count}") for count in levels}
     segments = []
     below, bottom = 0, "VB"
-    for code in range(15, -1, -1):
-        count = units[code] - below
-        nodes = [bottom] + [f"q{code}_{piece}" for piece in range(1, count)] + [taps[code]]
-        for piece in range(count):
+    for count in levels:
+        nodes = [bottom] + [f"q{count}_{piece}" for piece in range(1, count - below)] + [node[count]]
+        for piece in range(count - below):
             segments.append((nodes[piece + 1], nodes[piece], Q_UNIT_LENGTH))
-        below, bottom = units[code], taps[code]
+        below, bottom = count, node[count]
+    taps = [node[count] for count in units]
 
     ohms = resistance(Q_WIDTH, Q_UNIT_LENGTH) * Q_UNITS
     ports = "VAF VB SEL3 SEL2 SEL1 SEL0 SEL_B3 SEL_B2 SEL_B1 SEL_B0 TAP VDD VSS"
@@ -192,6 +204,7 @@ def q_netlist():
     lines += [f".subckt tolvan_dac_q {ports}", ""]
     lines += section(f"String, {Q_UNITS} equal units, {ohms / 1e3:.0f} kOhm at tt")
     lines += ["* Taps at " + " ".join(str(count) for count in units) + " units for codes 0 to 15",
+              f"* Codes {Q_SPLIT_CODE} to 15 tap {Q_SPLIT_GAIN} times higher, for half of R1, R4A and R4B",
               "* Equal units hold the ratios at every corner, whatever the contact heads do"]
     lines += resistor_lines(segments, Q_WIDTH, "R", "VSS") + [""]
     lines += section("Tap selection tree")

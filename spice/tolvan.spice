@@ -36,11 +36,11 @@ Xbufq   TAPQ  VAQ VBN VDD VSS  tolvan_buffer
 * Mode switches and filter core
 * ------------------------------------------------------------------------------
 
-Xmodesw ON4A ON4A_B ON4B ON4B_B ON5 ON5_B ON6 ON6_B VAF VAQ VB
-+       GA4A GB4A GA4B GB4B GA5 GB5 GA6 GB6 VDD VSS  tolvan_modesw
+Xmodesw ON4A ON4A_B ON4B ON4B_B ON5 ON5_B ON6 ON6_B QS3 QSB3 VAF VAQ VB
++       GA1S GA4A GB4A GA4AS GA4B GB4B GA4BS GA5 GB5 GA6 GB6 VDD VSS  tolvan_modesw
 
-Xcore   IN OUT BPO LPO VAF VAQ VB GA4A GB4A GA4B GB4B GA5 GB5 GA6 GB6
-+       VCG VBN VBP VDD VSS  tolvan_core
+Xcore   IN OUT BPO LPO VAF VAQ VB GA1S GA4A GB4A GA4AS GA4B GB4B GA4BS
++       GA5 GB5 GA6 GB6 VCG VBN VBP VDD VSS  tolvan_core
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimated

@@ -2,8 +2,8 @@
 * tolvan_core.spice   Fleischer-Tow biquad of three OTRAs
 * ==============================================================================
 
-.subckt tolvan_core IN OUT BPO LPO VAF VAQ VB GA4A GB4A GA4B GB4B GA5 GB5 GA6 GB6
-+ VCG VBN VBP VDD VSS
+.subckt tolvan_core IN OUT BPO LPO VAF VAQ VB GA1S GA4A GB4A GA4AS GA4B GB4B GA4BS
++ GA5 GB5 GA6 GB6 VCG VBN VBP VDD VSS
 
 * ------------------------------------------------------------------------------
 * OTRAs
@@ -40,8 +40,12 @@ XCc2_1  G2  OUT  sky130_fd_pr__cap_mim_m3_1  W=10 L=10
 * R1, 2 G_F on VAQ, Q damping
 XR1a    BPO P1 N1  VAQ  VB   VSS  tolvan_pair
 XR1b    BPO P1 N1  VAQ  VB   VSS  tolvan_pair
-XR1c    BPO P1 N1  VAQ  VB   VSS  tolvan_pair
-XR1d    BPO P1 N1  VAQ  VB   VSS  tolvan_pair
+
+* Half of R1, R4A and R4B is parked with both gates on VB for Q codes 8 to
+* 15, so the Q string taps sit twice as high above VB there. Parked, a pair
+* keeps its common-mode load, so f0 does not step between codes 7 and 8.
+XR1Sa   BPO P1 N1  GA1S VB   VSS  tolvan_pair
+XR1Sb   BPO P1 N1  GA1S VB   VSS  tolvan_pair
 
 * R2, G_F / 2, OUT to the integrator
 XR2a    OUT P3 N3  VAF  VB   VSS  tolvan_pair
@@ -61,14 +65,14 @@ XR9b    LPO P3 N3  VB   VB   VSS  tolvan_pair
 * R4A, 2 G_F on VAQ, switched
 XR4Aa   IN  N1 P1  GA4A GB4A VSS  tolvan_pair
 XR4Ab   IN  N1 P1  GA4A GB4A VSS  tolvan_pair
-XR4Ac   IN  N1 P1  GA4A GB4A VSS  tolvan_pair
-XR4Ad   IN  N1 P1  GA4A GB4A VSS  tolvan_pair
+XR4ASa  IN  N1 P1  GA4AS GB4A VSS tolvan_pair
+XR4ASb  IN  N1 P1  GA4AS GB4A VSS tolvan_pair
 
 * R4B, 2 G_F on VAQ, switched, all-pass only
 XR4Ba   IN  N1 P1  GA4B GB4B VSS  tolvan_pair
 XR4Bb   IN  N1 P1  GA4B GB4B VSS  tolvan_pair
-XR4Bc   IN  N1 P1  GA4B GB4B VSS  tolvan_pair
-XR4Bd   IN  N1 P1  GA4B GB4B VSS  tolvan_pair
+XR4BSa  IN  N1 P1  GA4BS GB4B VSS tolvan_pair
+XR4BSb  IN  N1 P1  GA4BS GB4B VSS tolvan_pair
 
 * R5, G_F / 2, switched, equal to R2 for unity LP gain
 XR5a    IN  N3 P3  GA5  GB5  VSS  tolvan_pair

@@ -2,8 +2,17 @@
 * tolvan_modesw.spice   Mode switches for the four switched pairs
 * ==============================================================================
 
-.subckt tolvan_modesw ON4A ON4A_B ON4B ON4B_B ON5 ON5_B ON6 ON6_B VAF VAQ VB
-+ GA4A GB4A GA4B GB4B GA5 GB5 GA6 GB6 VDD VSS
+.subckt tolvan_modesw ON4A ON4A_B ON4B ON4B_B ON5 ON5_B ON6 ON6_B Q3 Q3_B VAF VAQ VB
++ GA1S GA4A GB4A GA4AS GA4B GB4B GA4BS GA5 GB5 GA6 GB6 VDD VSS
+
+* ------------------------------------------------------------------------------
+* Switched half of R1, VAQ for Q codes 0 to 7, VB above
+* ------------------------------------------------------------------------------
+
+XMPQ1S    GA1S   Q3      VAQ   VDD  sky130_fd_pr__pfet_01v8  W=4    L=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMNQ1S    GA1S   Q3_B    VAQ   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMPB1S    GA1S   Q3_B    VB    VDD  sky130_fd_pr__pfet_01v8  W=4    L=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMNB1S    GA1S   Q3      VB    VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Pair R4A, gate A from VAQ
@@ -20,6 +29,11 @@ XMNB4A    GB4A   ON4A    VB    VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.
 XMDA4A    GA4A   ON4A_B  VSS   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMDB4A    GB4A   ON4A_B  VSS   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
+* Switched half, gate A from GA1S
+XMPA4AS   GA4AS  ON4A_B  GA1S  VDD  sky130_fd_pr__pfet_01v8  W=4    L=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMNA4AS   GA4AS  ON4A    GA1S  VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMDA4AS   GA4AS  ON4A_B  VSS   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
 * ------------------------------------------------------------------------------
 * Pair R4B, gate A from VAQ
 * ------------------------------------------------------------------------------
@@ -32,6 +46,11 @@ XMNB4B    GB4B   ON4B    VB    VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.
 * Opened pair, both gates to VSS
 XMDA4B    GA4B   ON4B_B  VSS   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMDB4B    GB4B   ON4B_B  VSS   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* Switched half, gate A from GA1S
+XMPA4BS   GA4BS  ON4B_B  GA1S  VDD  sky130_fd_pr__pfet_01v8  W=4    L=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMNA4BS   GA4BS  ON4B    GA1S  VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMDA4BS   GA4BS  ON4B_B  VSS   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Pair R5, gate A from VAF
@@ -63,9 +82,12 @@ XMDB6     GB6    ON6_B   VSS   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.
 * Wire loads
 * ------------------------------------------------------------------------------
 
+CwGA1S    GA1S   VSS     30f
 CwGA4A    GA4A   VSS     30f
+CwGA4AS   GA4AS  VSS     30f
 CwGB4A    GB4A   VSS     30f
 CwGA4B    GA4B   VSS     30f
+CwGA4BS   GA4BS  VSS     30f
 CwGB4B    GB4B   VSS     30f
 CwGA5     GA5    VSS     30f
 CwGB5     GB5    VSS     30f
