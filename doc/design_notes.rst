@@ -393,3 +393,44 @@ a largest Q ratio error of 0.58% at tt_1v80_27. The fraction at code 15 is
 the string with a split of two. The parked halves keep their own device
 mismatch, so the split halves the share of the VAQ buffer offset in G1 and
 leaves the pair mismatch and the common-mode rejection error as they were.
+
+2.6 Crossings
+-------------
+
+Each block bench (bias, startup, buffer, otra, otra_out, vcm, dac, pair,
+pair_hd2 and core on the extracted layout) was run once with
+``signoff sim`` at seven corners outside the sign-off set: ss at 1.98 V and
+-40 C, ff at 1.62 V and 85 C, ff at 1.62 V and -40 C, and the passives
+against the transistors (ss at 1.62 V with res and cap low at -40 C and
+85 C, ff at 1.98 V with res and cap high at -40 C and 85 C). The runs used
+the core before the Q string split of section 2.5, which changes none of
+these benches but dac and core. Every run finished without an ngspice error,
+no output sat at a rail, every headroom figure stayed positive, and the two
+rows on block figures held (bias_start 7.2 to 14.2 uA, core_lp_f0 0.865 to
+2.045 MHz).
+
+The figures that moved past the sign-off corners are listed in the following
+table, with the whole-circuit bench that was then run at that crossing.
+
+=================== ====================================== ==================================
+Crossing            Block bench figure                     Whole circuit at the crossing
+=================== ====================================== ==================================
+ss_1v98_m40         vcm least margin 42.0 deg (10 pF,      loops: buffer_pm_deg 77.4,
+                    100 uA drawn), sign-off least 47.7     VCM loop 89.2 to 90.7 deg,
+                                                           otra_pm_deg 63.8
+ss_1v62_85 res and  vcm least margin 42.9 deg, OTRA input  loops: buffer_pm_deg 68.9,
+cap low             offset 8.4 mV, f0 top tap 17.7 mV      VCM loop 71.6 to 72.5 deg,
+                    under the buffer ceiling               otra_pm_deg 46.7
+ff_1v62_85          vcm least margin 44.6 deg, VCM ripple  loops: buffer_pm_deg 70.6,
+                    under 200 uA at 1 MHz 5.27 mVpp        otra_pm_deg 55.0; vcm_notch
+                                                           2.60 mVpp
+ff_1v98_85 res and  VCM ripple 5.54 mVpp                   vcm_notch 2.28 mVpp
+cap high
+=================== ====================================== ==================================
+
+The block bench loads tolvan_vcm with 10 pF and draws up to 100 uA, which is
+harder than the filter, and the rows buffer_phase_margin (45 deg),
+otra_phase_margin (45 deg) and vcm_notch_ripple (5 mVpp) hold at these
+crossings. The OTRA margin of 46.7 deg at ss, 1.62 V, 85 C with res and cap
+low is the least seen anywhere. No block needed a mend, and no crossing was
+added as a row.
