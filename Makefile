@@ -10,7 +10,7 @@ KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build ctrl layout dacs test check typical corners plots clean
+.PHONY: all build ctrl layout dacs test check typical corners plots modes ringdown-low clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at typical
@@ -82,6 +82,32 @@ corners: build
 plots: build doc/core_layout.png
 	-$(SIGNOFF) sim signoff/tolvan.toml lp_ac q_sweep --corner tt_1v80_27 --out build/plots
 	$(PYTHON) scripts/plots.py build/plots/spec --corner tt_1v80_27 --out doc
+
+# Largest input per mode and Q code at typical: AC sweeps one mode a run, the
+# derated drive written from them, then the node swings at that drive
+MODES_RUN = build/modes
+
+modes: build
+	rm -rf $(MODES_RUN) && mkdir -p $(MODES_RUN)/ac
+	for select in 0 1 2 3 4; do \
+	    $(SIGNOFF) sim records/modes.toml modes_ac --corner $(CORNER) -j 1 --at select=$$select \
+	        --out $(MODES_RUN)/ac_$$select > $(MODES_RUN)/ac_$$select.log 2>&1 & \
+	done; wait
+	find $(MODES_RUN)/ac_* -name 'modes_ac_*.txt' -exec cp {} $(MODES_RUN)/ac \;
+	$(PYTHON) scripts/modes.py $(MODES_RUN)/ac --write benches/modes_drive.inc > $(MODES_RUN)/ac.txt
+	for select in 0 1 2 3 4; do \
+	    $(SIGNOFF) sim records/modes.toml modes_tran --corner $(CORNER) -j 1 --at select=$$select \
+	        --out $(MODES_RUN)/tran_$$select > $(MODES_RUN)/tran_$$select.log 2>&1 & \
+	done; wait
+	cat $$(find $(MODES_RUN)/tran_* -name modes_tran.txt | sort) > $(MODES_RUN)/modes_tran.txt
+	$(PYTHON) scripts/modes.py --tran $(MODES_RUN)/modes_tran.txt > $(MODES_RUN)/tran.txt
+	cat $(MODES_RUN)/ac.txt $(MODES_RUN)/tran.txt
+
+# Band-pass at F0 = 0 and Q code 15 with 40 mismatch samples at the two cold
+# corners; a negative Q is a ring that grows
+ringdown-low: build
+	$(SIGNOFF) sim records/ringdown_low.toml ringdown_low --corner ss_1v62_m40,ff_1v98_m40 \
+	    --out build/ringdown_low
 
 clean:
 	rm -rf build

@@ -16,6 +16,8 @@ Tolvan node gains in every mode at every Q code
 * ------------------------------------------------------------------------------
 
 .param mode=0 f0code=16 qcode=0
+.param select=-1
+.csparam select={select}
 .include pins.inc
 
 * ------------------------------------------------------------------------------
@@ -46,18 +48,20 @@ save v(src) v(vcm) v(in) v(out) v(xdut.bpo) v(xdut.lpo)
 let mode = 0
 foreach name lp hp bp notch ap
   alterparam mode = $&mode
-  let code = 0
-  while code < 16
-    alterparam qcode = $&code
-    reset
-    ac dec 40 10k 100meg
-    let source = v(src) - v(vcm)
-    let g_in  = mag((v(in) - v(vcm)) / source)
-    let g_out = mag((v(out) - v(vcm)) / source)
-    let g_bpo = mag((v(xdut.bpo) - v(vcm)) / source)
-    let g_lpo = mag((v(xdut.lpo) - v(vcm)) / source)
-    wrdata modes_ac_{$name}_{$&code}.txt g_in g_out g_bpo g_lpo
-    let code = code + 1
+  if select lt 0 or select eq mode
+    let code = 0
+    while code < 16
+      alterparam qcode = $&code
+      reset
+      ac dec 40 10k 100meg
+      let source = v(src) - v(vcm)
+      let g_in  = mag((v(in) - v(vcm)) / source)
+      let g_out = mag((v(out) - v(vcm)) / source)
+      let g_bpo = mag((v(xdut.bpo) - v(vcm)) / source)
+      let g_lpo = mag((v(xdut.lpo) - v(vcm)) / source)
+      wrdata modes_ac_{$name}_{$&code}.txt g_in g_out g_bpo g_lpo
+      let code = code + 1
+    end
   end
   let mode = mode + 1
 end

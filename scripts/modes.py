@@ -18,6 +18,10 @@ CODES = tuple(range(16))
 # Every filter node must stay within VCM +- 100 mV
 SWING_MVPP = 200.0
 
+# Large-signal peaks ran up to 5% above the small-signal gain (bench
+# modes_tran at tt_1v80_27, notch at Q code 9), so the input is derated
+DERATING = 0.95
+
 # A transient drive outside this band would need more periods or a finer
 # step than a whole-circuit run can afford, so it is moved to the band's
 # own largest gain. Its amplitude still comes from the largest gain overall.
@@ -98,7 +102,7 @@ def largest_input(gain):
     """Largest source amplitude in mVpp that keeps a node of this gain within the swing."""
     if not gain > 0:
         raise ModesError(f"gain {gain} gives no input limit")
-    return SWING_MVPP / gain
+    return DERATING * SWING_MVPP / gain
 
 
 def drive(frequency, gains):

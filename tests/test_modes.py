@@ -39,7 +39,7 @@ def write_folder(folder, gains):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("q", [0.707, 5.0])
-def test_peak_of_two_gives_half_the_swing(tmp_path, q):
+def test_peak_of_two_gives_half_the_derated_swing(tmp_path, q):
     flat = np.full_like(FREQUENCY, 0.98)
     write_case(tmp_path / "case.txt", [flat, flat, band_pass(FREQUENCY, 1.234e6, q, 2.0), flat])
     frequency, gains = modes.read_gains(tmp_path / "case.txt")
@@ -47,7 +47,7 @@ def test_peak_of_two_gives_half_the_swing(tmp_path, q):
     assert node == "bpo"
     assert gain == pytest.approx(2.0, rel=0.01)
     assert at == pytest.approx(1.234e6, rel=0.02)
-    assert modes.largest_input(gain) == pytest.approx(100.0, rel=0.01)
+    assert modes.largest_input(gain) == pytest.approx(95.0, rel=0.01)
 
 
 def test_drive_is_half_the_largest_input_at_the_peak(tmp_path):
@@ -55,7 +55,7 @@ def test_drive_is_half_the_largest_input_at_the_peak(tmp_path):
     frequency = FREQUENCY
     gains = np.stack([flat, band_pass(frequency, 2e6, 3.0, 4.0), flat, flat], axis=1)
     amplitude, at = modes.drive(frequency, gains)
-    assert amplitude == pytest.approx(0.025, rel=0.01)
+    assert amplitude == pytest.approx(0.02375, rel=0.01)
     assert at == pytest.approx(2e6, rel=0.02)
 
 
@@ -63,7 +63,7 @@ def test_drive_moves_into_the_band_but_keeps_the_amplitude():
     falling = 2.0 * np.sqrt(FREQUENCY[0] / FREQUENCY)
     flat = np.full_like(FREQUENCY, 0.5)
     amplitude, at = modes.drive(FREQUENCY, np.stack([flat, falling, flat, flat], axis=1))
-    assert amplitude == pytest.approx(0.05, rel=1e-6)
+    assert amplitude == pytest.approx(0.0475, rel=1e-6)
     assert at == pytest.approx(modes.DRIVE_LOW, rel=0.03)
 
 
@@ -93,7 +93,7 @@ def test_worst_frequency_first_or_last():
 
 
 def test_gain_below_one_allows_more_than_the_swing():
-    assert modes.largest_input(0.8) == pytest.approx(250.0)
+    assert modes.largest_input(0.8) == pytest.approx(237.5)
 
 
 # ------------------------------------------------------------------------------
@@ -120,10 +120,10 @@ def test_whole_folder_and_drive_file(tmp_path, capsys):
     flat = np.full_like(FREQUENCY, 0.9)
     write_folder(tmp_path, [flat, band_pass(FREQUENCY, 1e6, 1.0, 2.0), flat, flat])
     assert modes.main([str(tmp_path), "--write", str(tmp_path / "drive.inc")]) == 0
-    assert "lp_input_min_mvpp = 100.0" in capsys.readouterr().out
+    assert "lp_input_min_mvpp = 95.0" in capsys.readouterr().out
     text = (tmp_path / "drive.inc").read_text()
     assert text.count(".csparam amplitude_") == len(modes.MODES) * len(modes.CODES)
-    assert ".csparam amplitude_ap_15 = 5.0000e-02" in text
+    assert ".csparam amplitude_ap_15 = 4.7500e-02" in text
 
 
 # ------------------------------------------------------------------------------
