@@ -319,7 +319,20 @@ a fold near VAQ = VB - 0.04 V, and Newton's method can't jump from it to the
 linear point. Ideal sources on VAF, VAQ or TAPF let dynamic gmin stepping
 converge, and ideal VB does not. A Q string of 2.85 um units (58 kOhm)
 still needed the transient fallback at tt_1v80_27 and ss_1v62_m40 on the
-extracted core and was not kept. The mend stays open in signoff/pending.
+extracted core and was not kept.
+
+A .nodeset of every node voltage of the final solution (625 nodes) lets
+direct Newton converge at once at ss_1v62_m40. Nodesets on every block but
+the core fail, and so do nodesets on the core alone, so no single floating
+node is to blame. A DC sweep of VDD from 0 to 1.62 V at ss_1v62_m40, which
+follows the path of source stepping, shows where the order breaks. Below
+1.31 V the three gate-line buffers sit at VDD. At 1.32 V VB has come off the
+rail at 0.94 V while VAF is 0.90 V, and the Q tree, whose transmission gates
+hardly conduct with the line near 0.9 V at that supply, leaves TAPQ and VAQ
+at 0.64 V. The pairs are negative, BPO latches at 1.31 V, and the order is
+normal again from 1.37 V. The fallback's state is not always settled either.
+In band-pass mode at F0 = 0 and Q code 15, ss_1v62_m40, OUT starts 212 mV
+below VCM and swings by 1 V for several microseconds (bench ringdown_low).
 
 2.4 Excess phase and Q
 ----------------------
