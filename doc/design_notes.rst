@@ -334,6 +334,26 @@ normal again from 1.37 V. The fallback's state is not always settled either.
 In band-pass mode at F0 = 0 and Q code 15, ss_1v62_m40, OUT starts 212 mV
 below VCM and swings by 1 V for several microseconds (bench ringdown_low).
 
+**Supply-ready hold, not kept.** A block was tried that holds TAPF and TAPQ
+at VDD through two PMOS switches until the gate-line buffers can regulate. A
+copy of the buffer's fold-source bias diode, a quarter of its width at the
+same current, runs out of drain room just after the buffers do, and a
+current comparator on it releases the hold at 1.33 to 1.47 V over the
+corners. Its hold line was raised by a few nA, so that node shunts above
+about 1e-9 S keep the taps held through gmin stepping. The operating point
+then converged by gmin stepping in all 27 cases at tt_1v80_27 (LP, BP and
+notch, F0 codes 0, 16 and 31, Q codes 0, 4 and 15; 25 had needed the
+transient fallback) and in 20 of 27 at ss_1v62_m40. The seven left were BP
+and notch cases at F0 codes 0 and 16, where VAQ - VB is as small as 3 mV
+and the hold lets go before the gmin sag on the Q string is that small. The
+block added 3 uA, and lp_ac, bp_q and supply moved by less than 0.3% at
+tt_1v80_27 and ss_1v62_m40. It was not kept, because a tap hold that runs
+on a few nA is a slow, leakage-sensitive node in silicon, and it still left
+the cold corner on the fallback. A DC sweep of the supply at ss_1v62_m40
+also fails Newton's method at 0.27 V and from 0.53 to 0.70 V, in the range
+of the bias start-up and the logic, with or without the hold. That region
+has not been examined.
+
 2.4 Excess phase and Q
 ----------------------
 
