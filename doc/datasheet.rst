@@ -58,13 +58,34 @@ Temperature                  -40 to 85 C
 Process corners              tt, ss (high R and C), ff (low R and C)
 Source at IN                 50 Ohm, referred to VCM
 Load at OUT                  2 pF to VSS and 50 kOhm to VCM
-Largest input, LP, BP, notch 200 mVpp
-Largest input, HP            200 mVpp / Q
-Largest input, AP            100 mVpp
+Largest input                per mode and Q code, table below
 ============================ ============================================
 
 The source impedance matters because every on pair draws a nonlinear
 common-mode current from IN, and that current returns through VCM.
+
+The largest input keeps IN, OUT, BPO and LPO within VCM +- 0.10 V. It is
+0.95 times 200 mVpp divided by the largest gain of any of these nodes, and
+it is given in mVpp at F0 = 16 in the following table. The gains come from
+bench modes_ac at tt_1v80_27 on the extracted core, and bench modes_tran
+then drove every mode at Q codes 0, 2, 4, 7, 9, 11, 13 and 15 with a sine of
+that amplitude at the frequency of the largest gain, or at the nearer edge
+of 0.1 to 10 MHz where that frequency lies outside (``make modes``). Every
+node stayed within 100 mV of VCM, the closest being OUT in notch mode at Q
+code 9 with 99.5 mV. An earlier run without the factor of 0.95, before the
+Q string split, put every case 0.1 to 5.1 mV over, because the nodes sit up
+to 2.8 mV off VCM and the peaks at full level run up to 5% above the
+small-signal gain.
+
+====== === === === === === === === === === === === === === === === ===
+Q[3:0]   0   1   2   3   4   5   6   7   8   9  10  11  12  13  14  15
+====== === === === === === === === === === === === === === === === ===
+LP     191 191 191 191 191 190 183 172 152 136 116 101  84  72  56  46
+HP     172 168 165 161 157 150 143 136 124 114 101  90  76  66  53  44
+BP     194 194 194 194 194 194 194 194 194 194 194 194 194 194 194 194
+notch  197 197 197 197 197 197 197 197 197 196 193 191 189 188 186 183
+AP     102 106 106 107 107 108 109 110 112 113 116 119 123 128 137 145
+====== === === === === === === === === === === === === === === === ===
 
 4 Control
 =========

@@ -184,9 +184,10 @@ whole plan.
        code 15 swings OUT +-0.50 V at 200 mVpp.
      - Lesser
      - The largest input per mode and Q code is 200 mVpp divided by the
-       largest node gain.
-     - Run of every mode at its largest input at typical, recorded in the
-       datasheet
+       largest node gain, derated by 0.95 because the full-level peaks ran
+       up to 5% above the small-signal gain.
+     - Benches modes_ac and modes_tran at typical (make modes), table in
+       datasheet section 3
    * - DR22
      - The 10 mV floor on VAQ - VB fails by construction. At F0 = 0 and Q
        code 15 VAQ - VB is 3 to 5 mV, against about 1 mV sigma of buffer
