@@ -467,3 +467,35 @@ otra_phase_margin (45 deg) and vcm_notch_ripple (5 mVpp) hold at these
 crossings. The OTRA margin of 46.7 deg at ss, 1.62 V, 85 C with res and cap
 low is the least seen anywhere. No block needed a mend, and no crossing was
 added as a row.
+
+2.7 Band-pass at F0 = 0 and Q code 15 under mismatch
+----------------------------------------------------
+
+Bench ringdown_low puts a 40 mV step into band-pass mode at F0 = 0 and Q
+code 15 and records OUT for 15 us after it. It was run with 40 mismatch
+samples at ss_1v62_m40 and at ff_1v98_m40 on the extracted core with the Q
+string split of section 2.5 (``make ringdown-low``). A sample counts as
+latched when OUT sits more than 0.5 V from VCM and moves less than 10 mV
+from 14 to 17 us, and as oscillating when OUT still swings by more than
+5 mV and more than 0.3 of its first swing there. The results are given in
+the following table.
+
+============= ========== ======= =========== ==================================
+Corner        Rings down Latched Oscillates  Largest DC offset of OUT, ringing
+============= ========== ======= =========== ==================================
+ss_1v62_m40   28         6       6           271 mV
+ff_1v98_m40   31         6       3           287 mV
+============= ========== ======= =========== ==================================
+
+The latched samples sit with OUT at the upper rail. Ten of the twelve took
+their operating point from gmin stepping, not from the transient fallback,
+so the latched state is a DC solution of the sample and not only a state
+that the fallback left. At F0 = 0, VAF - VB is 28 mV at ss_1v62_m40 and
+40 mV at ff_1v98_m40 (bench bias), so VAQ - VB at code 15 is 5.6 and
+8 mV with the split, and R1's conductance is of the same order as the
+errors that mismatch adds to it (the parked halves of R1, the balance pair
+R9 and the OTRA input branches, whose DC offsets put OUT up to 287 mV from
+VCM even in the samples that ring down). DR11 and DR22 are not closed. A
+larger VAF - VB at code 0, which a narrower code span with a bias that
+tracks mobility would give, and a finer Q split are the remedies left, and
+neither has been built.
