@@ -231,3 +231,17 @@ of section 3, and the drawn core alone by ``signoff run
 signoff/tolvan_core.toml``. Only the last line SIGNOFF PASS is a sign-off. Figures
 not yet met, and parts not yet built, are listed in signoff/pending, which
 CI prints after every run.
+
+Runs too long for CI are kept as make targets, with configurations in
+records/. They are listed in the following table with their last results.
+
+====================== ============================================== ================================
+Target                 Run                                            Result
+====================== ============================================== ================================
+``make modes``         every mode and Q code at F0 = 16, AC for the   every node within VCM +- 0.10 V
+                       largest input, then a sine at that input       at the table of section 3
+                       (tt_1v80_27)
+``make ringdown-low``  band-pass at F0 = 0 and Q code 15, 40          6 latch and 6 oscillate at
+                       mismatch samples at ss_1v62_m40 and            ss_1v62_m40, 6 latch and 3
+                       ff_1v98_m40                                    oscillate at ff_1v98_m40
+====================== ============================================== ================================
