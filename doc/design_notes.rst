@@ -427,6 +427,11 @@ the string with a split of two. The parked halves keep their own device
 mismatch, so the split halves the share of the VAQ buffer offset in G1 and
 leaves the pair mismatch and the common-mode rejection error as they were.
 
+With the split, bench ringdown gives Q from 4.05 to 6.49 at Q code 15 over
+the five corners and F0 = 0, 16 and 31 (greatest 6.494 at ss_1v62_m40 with
+F0 = 31 and 6.490 at ff_1v98_85 with F0 = 0), so row ringdown_q_max (6.5 at
+most) is met, by a small margin, where it read 6.56 before.
+
 2.6 Crossings
 -------------
 
