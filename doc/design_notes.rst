@@ -504,3 +504,14 @@ VCM even in the samples that ring down). DR11 and DR22 are not closed. A
 larger VAF - VB at code 0, which a narrower code span with a bias that
 tracks mobility would give, and a finer Q split are the remedies left, and
 neither has been built.
+
+A finer split was tried as well. One more quarter of R1, R4A and R4B was
+parked for codes 12 to 15 through two gates in series on Q[3] and Q[2], and
+the Q taps for those codes rose four times, which puts VAQ - VB at 0.4 of
+VAF - VB at code 15 (19.5 mV at tt_1v80_27, bench dac) and meets the 0.3
+and 10 mV of the review. It did not help. Bench ringdown_low at
+ss_1v62_m40 gave 6 latched and 8 oscillating samples of 40, against 6 and 6
+with the split of two, because the parked units keep their own mismatch.
+Bench ringdown read Q up to 7.87 at Q code 15 (ss_1v62_m40, F0 = 31), which
+breaks row ringdown_q_max, and q_sweep gave 9.54%. It was not kept.
+
