@@ -130,23 +130,23 @@ the specification.
 =================== ========================== ======================= ===================== ========
 Row                 Limit                      Worst figure            At                    Status
 =================== ========================== ======================= ===================== ========
-main_f0_typical     0.9 to 1.1 MHz             1.013 MHz               tt_1v80_27            met
-main_rejection      20 dB or more              29.9 dB                 ff_1v98_m40           met
-f0_reach_low        0.8 MHz or less            0.660 MHz               ff_1v98_m40           met
-f0_reach_high       1.25 MHz or more           1.258 MHz               ss_1v62_m40           met
-f0_mismatch         10% or less, 40 samples    145.8%, 7 over 10%      ss, 1.62 V, 27 C      missed
+main_f0_typical     0.9 to 1.1 MHz             1.014 MHz               tt_1v80_27            met
+main_rejection      20 dB or more              29.8 dB                 ff_1v98_m40           met
+f0_reach_low        0.8 MHz or less            0.659 MHz               ff_1v98_m40           met
+f0_reach_high       1.25 MHz or more           1.259 MHz               ss_1v62_m40           met
+f0_mismatch         10% or less, 40 samples    75.7%, 6 over 10%       ss, 1.62 V, 27 C      missed
 thd_1v62            -40 dBc or less            -38.9 dBc               ss_1v62_m40, 1.62 V   missed
 q_bp                0.85 to 1.15               1.41 (1.09 at tt)       ss_1v62_m40           missed
-q_sweep_f0          3% or less                 9.15%                   tt_1v80_27            missed
+q_sweep_f0          3% or less                 9.10%                   tt_1v80_27            missed
 notch_depth         30 dB or more              18.3 dB                 tt_1v80_27            missed
 supply_current      1.3 mA or less             1.273 mA                tt_1v80_27            met
 otra_phase_margin   45 deg or more             51.2 deg                ss_1v62_85            met
-buffer_phase_margin 45 deg or more             68.5 deg                ff_1v98_m40           met
+buffer_phase_margin 45 deg or more             68.6 deg                ff_1v98_m40           met
 bias_start          2 uA or more               6.80 uA                 ss_1v62_m40           met
 thd_1v80_stretch    -50 dBc or less, stretch   -51.4 dBc               tt_1v80_27            met
 noise_stretch       250 uVrms or less, stretch 1798 uVrms              tt_1v80_27            missed
-ringdown_q_min      3.5 or more, own           4.03                    ff_1v98_m40           met
-ringdown_q_max      6.5 or less, own           6.56                    ff_1v98_85            missed
+ringdown_q_min      3.5 or more, own           4.05                    ss_1v62_85            met
+ringdown_q_max      6.5 or less, own           6.49                    ss_1v62_m40           met
 vcm_notch_ripple    5 mVpp or less, own        2.91 mVpp               ss_1v62_m40           met
 =================== ========================== ======================= ===================== ========
 

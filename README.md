@@ -20,29 +20,29 @@ Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/tolvan.toml` in the CI run on a clean clone of 2026-12-24 (`.ci/run`, 29 minutes on eight cores, SIGNOFF OPEN for signoff/tolvan.toml and SIGNOFF PASS for signoff/tolvan_core.toml) at the five corners (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85). The whole-circuit benches simulate the Magic extraction of the drawn core, with the other blocks as schematics with estimated wire loads. The loops bench probes the core's schematic, because its probes sit on OTRA instances that the flat extraction does not have. The worst corner is named, and the last three rows are the project's own.
+Every figure below was made by `signoff run signoff/tolvan.toml` in the CI run on a clean clone of 2026-12-24 (`.ci/run`, 27 minutes on eight cores, SIGNOFF OPEN for signoff/tolvan.toml and SIGNOFF PASS for signoff/tolvan_core.toml) at the five corners (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85). The whole-circuit benches simulate the Magic extraction of the drawn core, with the other blocks as schematics with estimated wire loads. The loops bench probes the core's schematic, because its probes sit on OTRA instances that the flat extraction does not have. The worst corner is named, and the last three rows are the project's own.
 
 | Row | Bench | Limit | Worst figure | At | Status |
 |---|---|---|---|---|---|
-| main_f0_typical | lp_tran | 0.9 to 1.1 MHz | 1.013 MHz | tt_1v80_27 | met |
-| main_rejection | lp_tran | 20 dB or more | 29.9 dB | ff_1v98_m40 | met |
-| f0_reach_low | lp_ac | 0.8 MHz or less | 0.660 MHz | ff_1v98_m40 | met |
-| f0_reach_high | lp_ac | 1.25 MHz or more | 1.258 MHz | ss_1v62_m40 | met |
-| f0_mismatch | mismatch, 40 samples | 10% or less | 145.8% (7 of 40 over 10%) | ss, 1.62 V, 27 C | missed |
+| main_f0_typical | lp_tran | 0.9 to 1.1 MHz | 1.014 MHz | tt_1v80_27 | met |
+| main_rejection | lp_tran | 20 dB or more | 29.8 dB | ff_1v98_m40 | met |
+| f0_reach_low | lp_ac | 0.8 MHz or less | 0.659 MHz | ff_1v98_m40 | met |
+| f0_reach_high | lp_ac | 1.25 MHz or more | 1.259 MHz | ss_1v62_m40 | met |
+| f0_mismatch | mismatch, 40 samples | 10% or less | 75.7% (6 of 40 over 10%) | ss, 1.62 V, 27 C | missed |
 | thd_1v62 | thd | -40 dBc or less | -38.9 dBc | ss_1v62_m40 at 1.62 V | missed |
-| q_bp | bp_q | 0.85 to 1.15 | 1.41 (1.09 at tt) | ss_1v62_m40 | missed |
-| q_sweep_f0 | q_sweep | 3% or less | 9.15% | tt_1v80_27 | missed |
+| q_bp | bp_q | 0.85 to 1.15 | 1.41 (1.085 at tt) | ss_1v62_m40 | missed |
+| q_sweep_f0 | q_sweep | 3% or less | 9.10% | tt_1v80_27 | missed |
 | notch_depth | notch | 30 dB or more | 18.3 dB | tt_1v80_27 | missed |
 | supply_current | supply | 1.3 mA or less | 1.273 mA | tt_1v80_27 | met |
 | otra_phase_margin | loops | 45 deg or more | 51.2 deg | ss_1v62_85 | met |
-| buffer_phase_margin | loops | 45 deg or more | 68.5 deg | ff_1v98_m40 | met |
+| buffer_phase_margin | loops | 45 deg or more | 68.6 deg | ff_1v98_m40 | met |
 | bias_start | startup | 2 uA or more | 6.80 uA | ss_1v62_m40 | met |
 | thd_1v80_stretch | thd | -50 dBc or less (stretch) | -51.4 dBc | tt_1v80_27 | met |
 | noise_stretch | noise | 250 uVrms or less (stretch) | 1798 uVrms | tt_1v80_27 | missed |
 | model_f0 | model | 3% or less | none | | model not built |
 | logic_bench, logic_reset, logic_routed, logic_slack | ctrl_sim, ctrl_reset, ctrl_flow | 0 failures, 0 unknowns, 0 violations, slack 0 ns or more | none | | not built |
-| ringdown_q_min | ringdown | 3.5 or more | 4.03 | ff_1v98_m40 | met |
-| ringdown_q_max | ringdown | 6.5 or less | 6.56 | ff_1v98_85 | missed |
+| ringdown_q_min | ringdown | 3.5 or more | 4.05 | ss_1v62_85 | met |
+| ringdown_q_max | ringdown | 6.5 or less | 6.49 | ss_1v62_m40 | met |
 | vcm_notch_ripple | vcm_notch | 5 mVpp or less | 2.91 mVpp | ss_1v62_m40 | met |
 
 The drawn core alone is judged by `signoff run signoff/tolvan_core.toml`: zero DRC errors in KLayout and Magic, an LVS match in Netgen, the planted layout fault caught by LVS, and its own row core_lp_f0 (low-pass f0 of the core with fixed gate lines, 0.40 to 2.4 MHz) at tt_1v80_27, ss_1v62_m40 and ff_1v98_m40. Every whole-circuit operating point still needs ngspice's transient fallback at some corners, which the signoff run notes and signoff/pending lists.
@@ -60,7 +60,7 @@ make check    # tests, then signoff run on signoff/tolvan.toml and signoff/tolva
 
 The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice, Yosys (with read_slang), Magic and Netgen, Python 3 with numpy, pytest and klayout, and the SKY130 PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Rows not yet met and parts not yet built stand in signoff/pending, which CI prints after every run, so a run whose only failures are listed there ends SIGNOFF OPEN.
 
-`make layout` draws the core into build/layout/tolvan_core.gds, and doc/core_layout.png is its picture. Other targets are `make corners` (the main benches at every corner), `make dacs` (rewrites the two string DACs from scripts/dac_strings.py), `make plots` (the datasheet curves) and `make clean`.
+`make layout` draws the core into build/layout/tolvan_core.gds, and doc/core_layout.png is its picture. Other targets are `make corners` (the main benches at every corner), `make dacs` (rewrites the two string DACs from scripts/dac_strings.py), `make modes` (the largest input per mode and Q code, datasheet section 3), `make ringdown-low` (band-pass at F0 = 0 and Q code 15 with 40 mismatch samples at both cold corners), `make plots` (the datasheet curves) and `make clean`.
 
 ## Layout of the repository
 
@@ -73,6 +73,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | scripts/ | f0 and Q fit, THD, ring-down, loop gain, logic netlist writer, DAC generator, plots |
 | tests/ | pytest tests of the scripts, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | tolvan.toml (every row, whole circuit), tolvan_core.toml (the drawn core alone), the locked limits and the pending list |
+| records/ | configurations of the runs kept outside CI (make modes, make ringdown-low) |
 | doc/ | datasheet, design review table, design notes |
 
 ## Bench run times
@@ -81,16 +82,16 @@ The wall time of one run of each bench in the CI run above is given in the follo
 
 | Bench | tt_1v80_27 | ss_1v62_m40 |
 |---|---|---|
-| lp_ac | 117 s | 116 s |
-| lp_tran | 171 s | 149 s |
-| thd | 100 s | |
-| bp_q | 165 s | 160 s |
-| ringdown | 393 s | 382 s |
-| loops | 677 s | 752 s |
-| startup | 2 s | 2 s |
-| vcm_notch | 155 s | 166 s |
-| mismatch, one sample | | 93 s |
-| q_sweep | 515 s | |
-| notch | 45 s | |
-| supply | 31 s | |
-| noise | 38 s | |
+| lp_ac | 110 s | 113 s |
+| lp_tran | 160 s | 176 s |
+| thd | 104 s | 110 s |
+| bp_q | 174 s | 180 s |
+| ringdown | 304 s | 316 s |
+| loops | 642 s | 717 s |
+| startup | 1 s | 1 s |
+| vcm_notch | 144 s | 141 s |
+| mismatch, one sample | | 49 s |
+| q_sweep | 496 s | |
+| notch | 49 s | |
+| supply | 37 s | |
+| noise | 43 s | |
