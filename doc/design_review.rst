@@ -97,6 +97,8 @@ whole plan.
      - Lesser
      - VAQ - VB never below 10 mV.
      - Run of BP at F0 = 0, Q = 15, ff_1v98_m40 with 40 samples, outside CI
+       (make ringdown-low). Not met: 6 samples latch and 3 oscillate, see
+       DR22
    * - DR12
      - The reference buffer input pair needs its drains at 0.95 V or more at
        ss_1v62_85 with VA = 1.52 V, above a PMOS diode load.
@@ -201,4 +203,6 @@ whole plan.
        the 0.3 asked) and halves the share of the VAQ buffer offset. The
        parked halves keep their common-mode load and their device mismatch.
      - Run of BP at F0 = 0 and Q code 15 with 40 mismatch samples at
-       ss_1v62_m40 and ff_1v98_m40, outside CI
+       ss_1v62_m40 and ff_1v98_m40, outside CI (make ringdown-low). Not
+       met: at ss_1v62_m40 6 samples latch and 6 oscillate, and a split in
+       four did no better (design notes, section 2.7)
