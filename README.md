@@ -20,7 +20,7 @@ Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/tolvan.toml` in the CI run on a clean clone of 2026-12-24 (`.ci/run`, 27 minutes on eight cores, SIGNOFF OPEN for signoff/tolvan.toml and SIGNOFF PASS for signoff/tolvan_core.toml) at the five corners (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85). The whole-circuit benches simulate the Magic extraction of the drawn core, with the other blocks as schematics with estimated wire loads. The loops bench probes the core's schematic, because its probes sit on OTRA instances that the flat extraction does not have. The worst corner is named, and the last three rows are the project's own.
+Every figure below was made by `signoff run signoff/tolvan.toml` in the CI run on a clean clone of 2026-12-24 (`.ci/run`, 27 minutes on eight cores, and 31 minutes in a second clean-clone run of the same commit's design with the same figures, where bench loops took 297 to 1043 s a corner, SIGNOFF OPEN for signoff/tolvan.toml and SIGNOFF PASS for signoff/tolvan_core.toml) at the five corners (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85). The whole-circuit benches simulate the Magic extraction of the drawn core, with the other blocks as schematics with estimated wire loads. The loops bench probes the core's schematic, because its probes sit on OTRA instances that the flat extraction does not have. The worst corner is named, and the last three rows are the project's own.
 
 | Row | Bench | Limit | Worst figure | At | Status |
 |---|---|---|---|---|---|
