@@ -77,10 +77,10 @@ corners: build
 	$(SIGNOFF) sim signoff/tolvan.toml lp_ac lp_tran thd bp_q loops startup \
 	    --corner tt_1v80_27,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,ff_1v98_85
 
-# Datasheet curves from a typical run of lp_ac and q_sweep. signoff sim exits
+# Datasheet curves from a typical run of lp_ac, q_sweep, notch and thd. signoff sim exits
 # non-zero on a missed row, and plots.py fails on any record it lacks.
 plots: build doc/core_layout.png
-	-$(SIGNOFF) sim signoff/tolvan.toml lp_ac q_sweep --corner tt_1v80_27 --out build/plots
+	-$(SIGNOFF) sim signoff/tolvan.toml lp_ac q_sweep notch thd --corner tt_1v80_27 --out build/plots
 	$(PYTHON) scripts/plots.py build/plots/spec --corner tt_1v80_27 --out doc
 
 # Largest input per mode and Q code at typical: AC sweeps one mode a run, the

@@ -43,7 +43,9 @@ Xdut    in out vcm en mode_2 mode_1 mode_0 f0_4 f0_3 f0_2 f0_1 f0_0 q_3 q_2 q_1 
 set num_threads=1
 save v(out) v(vcm) v(src)
 ac dec 200 10k 10meg
-let gain_db = db((v(out) - v(vcm))/(v(src) - v(vcm)))
+let h = (v(out) - v(vcm))/(v(src) - v(vcm))
+let gain_db = db(h)
+wrdata notch.txt h
 meas ac pass_db   find gain_db at=10k
 meas ac floor_db  min gain_db from=0.5meg to=2meg
 meas ac notch_f   min_at gain_db from=0.5meg to=2meg

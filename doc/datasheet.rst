@@ -20,6 +20,24 @@ C1 = C2 = C (integrating capacitors plus the OTRA's own share), f0 = G_F / (2 pi
 and Q = G_F / G1, and the five responses are selected by switching the input
 pairs R4A, R4B, R5 and R6.
 
+The blocks are connected as shown in the following diagram.
+
+::
+
+                   +------------------------------------------------+
+    IN  ---------->| tolvan_core: OTRA1 (lossy integrator, C1)      |----> OUT
+    (50 Ohm, VCM)  |             OTRA2 (summing amplifier, Cp)      |
+                   |             OTRA3 (integrator, C2), the pairs  |
+                   +------------------------------------------------+
+                        ^ VAF VAQ VB            ^ gate lines of R4A R4B R5 R6
+                        |                       |
+      tolvan_dac_f0 --> 3 x tolvan_buffer --> tolvan_modesw <-- ON*, Q[3]
+      tolvan_dac_q  -->                           ^
+            ^ IDAC, VBREF                         |
+      tolvan_bias --> VCG VBN VBP           tolvan_ctrl <-- EN MODE[2:0] F0[4:0] Q[3:0]
+            |
+      tolvan_vcm ----------------------------------------------------------> VCM
+
 Every block is a hand-written SPICE netlist of kit devices, and the control
 logic is synthesised onto sky130_fd_sc_hd. The filter core (three OTRAs,
 the pairs and the capacitors) is drawn, and every whole-circuit figure below
