@@ -36,6 +36,12 @@ build/ctrl/tolvan_ctrl.json: rtl/tolvan_ctrl.sv scripts/ctrl_synth.tcl
 build/tolvan_ctrl.spice: build/ctrl/tolvan_ctrl.json scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py $< $(KIT_SPICE) $@
 
+# Logic benches in Icarus on the RTL and both netlists
+.PHONY: ctrl-sim
+
+ctrl-sim: ctrl
+	$(SIGNOFF) sim signoff/tolvan.toml ctrl_sim ctrl_reset --corner tt_1v80_27
+
 # ------------------------------------------------------------------------------
 # Core layout
 # ------------------------------------------------------------------------------
