@@ -57,7 +57,8 @@ def test_short_or_long_run_fails(printed):
 def project_copy(tmp_path):
     copy = tmp_path / "project"
     for name in ("rtl/tolvan_ctrl.sv", "scripts/ctrl_synth.tcl", "scripts/ctrl_bench.py",
-                 "scripts/ctrl_netlist.py", "benches/ctrl_sim.sv", "tests/faults/ctrl_notch_as_bp.patch"):
+                 "scripts/ctrl_netlist.py", "benches/ctrl_sim.sv", "benches/ctrl_reset.sv",
+                 "tests/faults/ctrl_notch_as_bp.patch"):
         (copy / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, copy / name)
     return copy
@@ -127,6 +128,22 @@ def test_circuit_netlist_is_what_the_spice_view_runs(tmp_path):
     # PD follows F0[0] in place of EN, wrong wherever the two agree
     assert values["failures_rtl"] == values["failures_gate"] == 0
     assert values["failures_spice"] == 4096
+
+
+def test_unknown_output_while_disabled_is_counted(tmp_path):
+    project = project_copy(tmp_path)
+    circuit_netlist(project)
+    rtl = project / "rtl" / "tolvan_ctrl.sv"
+    text = rtl.read_text()
+    assert "assign pd     = ~en;" in text
+    # A term that is zero for known MODE but unknown for an unknown one. Yosys folds it away.
+    rtl.write_text(text.replace("assign pd     = ~en;", "assign pd     = ~en ^ (mode[0] & ~mode[0]);"))
+    done = run_bench(project, "benches/ctrl_reset.sv", "--figure", "unknown_outputs", "--count", "checks=12288",
+                     "--out", tmp_path / "run")
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["unknown_outputs_rtl"] == 1
+    assert values["unknown_outputs_gate"] == values["unknown_outputs_spice"] == 0
 
 
 # ------------------------------------------------------------------------------
