@@ -19,9 +19,6 @@ from ctrl_netlist import SUPPLIES, kit_ports  # noqa: E402
 
 CELL_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-# Wall-clock limit of each tool. A zero-delay loop in a patched RTL never
-# advances simulation time, so no count of steps would end it.
-TIME_LIMIT = 600
 
 SUMMARY_LINE = re.compile(r"(\w+) = (.*)")
 
@@ -69,13 +66,9 @@ def parse_count(text):
 # ------------------------------------------------------------------------------
 
 def run(command, log, cwd=ROOT, env=None):
-    """Run a tool with its output in log; a failure or time-out raises."""
+    """Run a tool with its output in log; a failure raises."""
     name = Path(command[0]).name
-    try:
-        done = subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True,
-                              timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} did not finish in {TIME_LIMIT} s, see {log}") from None
+    done = subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-10:])

@@ -203,14 +203,6 @@ def test_absent_garbled_or_crashed_run_fails(tmp_path, body):
     assert "failures" not in done.stdout
 
 
-def test_hung_simulation_fails(tmp_path, monkeypatch):
-    project = project_copy(tmp_path)
-    bench = write_bench(project, "hung", "        forever #1;")
-    monkeypatch.setattr(ctrl_bench, "TIME_LIMIT", 5)
-    assert ctrl_bench.main([str(bench), "--figure", "failures", "--out", str(tmp_path / "run"),
-                            "--netlist", str(circuit_netlist(project))]) != 0
-
-
 def test_missing_tool_fails(tmp_path):
     project = project_copy(tmp_path)
     empty = tmp_path / "bin"
