@@ -36,6 +36,11 @@ build/ctrl/tolvan_ctrl.json: rtl/tolvan_ctrl.sv scripts/ctrl_synth.tcl
 build/tolvan_ctrl.spice: build/ctrl/tolvan_ctrl.json scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py $< $(KIT_SPICE) $@
 
+# Placed and routed by the stock OpenROAD flow, timed at slow and fast
+.PHONY: ctrl-flow
+ctrl-flow: ctrl
+	$(SIGNOFF) sim signoff/tolvan.toml ctrl_flow --corner tt_1v80_27
+
 # ------------------------------------------------------------------------------
 # Core layout
 # ------------------------------------------------------------------------------
