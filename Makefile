@@ -37,10 +37,14 @@ build/tolvan_ctrl.spice: build/ctrl/tolvan_ctrl.json scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py $< $(KIT_SPICE) $@
 
 # Logic benches in Icarus on the RTL and both netlists
-.PHONY: ctrl-sim
+.PHONY: ctrl-sim ctrl-flow
 
 ctrl-sim: ctrl
 	$(SIGNOFF) sim signoff/tolvan.toml ctrl_sim ctrl_reset --corner tt_1v80_27
+
+# Placed and routed by the stock OpenROAD flow, timed at slow and fast
+ctrl-flow: ctrl
+	$(SIGNOFF) sim signoff/tolvan.toml ctrl_flow --corner tt_1v80_27
 
 # ------------------------------------------------------------------------------
 # Core layout
