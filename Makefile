@@ -10,7 +10,7 @@ KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build ctrl layout dacs test check typical corners plots modes ringdown-low clean
+.PHONY: all build ctrl layout dacs test check typical corners plots modes ringdown-low model-maps clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at typical
@@ -25,7 +25,7 @@ typical: build
 # Logic as kit cells
 # ------------------------------------------------------------------------------
 
-build: ctrl layout
+build: ctrl layout build/model/tolvan.osdi
 
 ctrl: build/tolvan_ctrl.spice
 
@@ -50,11 +50,20 @@ doc/core_layout.png: build/layout/tolvan_core.gds layout/picture.py
 	$(PYTHON) layout/picture.py
 
 # ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+build/model/tolvan.osdi: model/tolvan.va model/tolvan_taps.va
+	mkdir -p build/model
+	openvaf model/tolvan.va -o $@
+
+# ------------------------------------------------------------------------------
 # Generated tuning strings, committed beside their generator
 # ------------------------------------------------------------------------------
 
 dacs:
 	$(PYTHON) scripts/dac_strings.py --dv16 0.1025 --idac 10.8e-6 --span 4.2
+	$(PYTHON) scripts/model_taps.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -108,6 +117,14 @@ modes: build
 ringdown-low: build
 	$(SIGNOFF) sim records/ringdown_low.toml ringdown_low --corner ss_1v62_m40,ff_1v98_m40 \
 	    --out build/ringdown_low
+
+# Model f0 and Q over every code and mode at typical, with the parameters
+# that the model bench fits there
+MAPS_RUN = build/model_maps
+
+model-maps: build
+	-$(SIGNOFF) sim signoff/tolvan.toml model --corner tt_1v80_27 -j 1 --out $(MAPS_RUN)
+	$(PYTHON) scripts/model_maps.py $(MAPS_RUN)/spec/model/tt_1v80_27 --out records/model_maps.toml
 
 clean:
 	rm -rf build

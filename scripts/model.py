@@ -147,9 +147,9 @@ def core_elements(text):
             continue
         kind = words[0][0].lower()
         if kind == "c" and len(words) >= 4:
-            nets, tail = {words[1].lower(), words[2].lower()}, ["C", spice_number(words[3])]
+            nets, tail = {words[1].lower(), words[2].lower()}, ("C", spice_number(words[3]))
         elif kind == "x" and len(words) >= 4 and words[3].lower() == MIM:
-            nets, tail = {words[1].lower(), words[2].lower()}, ["X", " ".join(words[3:])]
+            nets, tail = {words[1].lower(), words[2].lower()}, ("X", " ".join(words[3:]))
         elif kind == "x" and len(words) >= 5 and "res_" in words[4].lower():
             if {words[1].lower(), words[2].lower()} == set(LEAD_NETS):
                 lead.append(" ".join("0" if word.lower() == "vss" else word for word in words[3:]))
