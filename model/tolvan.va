@@ -8,18 +8,19 @@
 // Blocks
 // -----------------------------------------------------------------------------
 
-// OTRA: inputs P and N of resistance rin to VCM, and an output Z that follows
-// R0 / (1 + s/w0) times the current into P less the current into N. The
-// current into P reaches the gain node through a mirror with its own pole wm,
-// which is what turns common-mode input current into output. Node S holds the
-// output voltage before the ideal output stage, node M the mirrored current
-// times rin.
-`define OTRA(p, n, m, s, z, r0, w0, wm) \
-    I(p, VCM) <+ V(p, VCM) / rin; \
-    I(n, VCM) <+ V(n, VCM) / rin; \
-    I(m, VCM) <+ V(m, VCM) + ddt(V(m, VCM)) / (wm) - V(p, VCM); \
+// OTRA: the output Z follows R0 / (1 + s/w0) times the current into P less
+// the current into N, and the current into P passes a mirror with its own
+// pole wm first, which is how the OTRA turns common-mode input current into
+// output. Each input is rin to VCM, and also carries the difference current
+// times zn (N) or zp (P), because the gain node reaches N through the
+// common-gate device's drain. Node M holds the mirrored current into P (A as
+// V), node S the output voltage before the ideal output stage.
+`define OTRA(p, n, m, s, z, r0, w0, wm, zn, zp) \
+    V(p, VCM) <+ rin * I(p, VCM) + (zp) * (I(n, VCM) - V(m, VCM)); \
+    V(n, VCM) <+ rin * I(n, VCM) + (zn) * (I(n, VCM) - V(m, VCM)); \
+    I(m, VCM) <+ V(m, VCM) + ddt(V(m, VCM)) / (wm) - I(p, VCM); \
     I(s, VCM) <+ V(s, VCM) / (r0) + ddt(V(s, VCM)) / ((r0) * (w0)) \
-                 - enabled * (V(m, VCM) - V(n, VCM)) / rin; \
+                 - enabled * (V(m, VCM) - I(n, VCM)); \
     V(z, VCM) <+ V(s, VCM);
 
 // MOS-C pair of a number of half units, in the port order of tolvan_pair
@@ -45,13 +46,19 @@ module tolvan(IN, OUT, VCM, EN, MODE_2, MODE_1, MODE_0, F0_4, F0_3, F0_2, F0_1, 
     parameter real r0_1      = 8.5e6    from (0:inf);    // OTRA1 transresistance (Ohm)
     parameter real w0_1      = 9.2e4    from (0:inf);    // OTRA1 pole (rad/s)
     parameter real wm_1      = 4e8      from (0:inf);    // OTRA1 mirror pole (rad/s)
+    parameter real zn_1      = 30       from (-inf:inf);    // OTRA1 gain node to N (Ohm)
+    parameter real zp_1      = 5        from (-inf:inf);    // OTRA1 gain node to P (Ohm)
     parameter real r0_2      = 1.8e7    from (0:inf);
     parameter real w0_2      = 8.6e4    from (0:inf);
     parameter real wm_2      = 4e8      from (0:inf);
+    parameter real zn_2      = 30       from (-inf:inf);
+    parameter real zp_2      = 5        from (-inf:inf);
     parameter real r0_3      = 1.1e7    from (0:inf);
     parameter real w0_3      = 6.9e4    from (0:inf);
     parameter real wm_3      = 4e8      from (0:inf);
-    parameter real rin       = 8        from (0:inf);    // OTRA input resistance (Ohm)
+    parameter real zn_3      = 30       from (-inf:inf);
+    parameter real zp_3      = 5        from (-inf:inf);
+    parameter real rin       = 25       from (0:inf);    // OTRA input resistance (Ohm)
     parameter real k         = 1.9e-4   from (0:inf);    // half-unit pair conductance per volt of VA - VB (S/V)
     parameter real gcm       = 4.7e-5   from [0:inf);    // half-unit device conductance with its gate on VB (S)
     parameter real dv16      = 0.1025   from (0:inf);    // VAF - VB at f0 code 16 (V)
@@ -116,9 +123,9 @@ module tolvan(IN, OUT, VCM, EN, MODE_2, MODE_1, MODE_0, F0_4, F0_3, F0_2, F0_1, 
         // OTRAs
         // ---------------------------------------------------------------------
 
-        `OTRA(p1, n1, m1, s1, bpo, r0_1, w0_1, wm_1)
-        `OTRA(p2, n2, m2, s2, OUT, r0_2, w0_2, wm_2)
-        `OTRA(p3, n3, m3, s3, lpo, r0_3, w0_3, wm_3)
+        `OTRA(p1, n1, m1, s1, bpo, r0_1, w0_1, wm_1, zn_1, zp_1)
+        `OTRA(p2, n2, m2, s2, OUT, r0_2, w0_2, wm_2, zn_2, zp_2)
+        `OTRA(p3, n3, m3, s3, lpo, r0_3, w0_3, wm_3, zn_3, zp_3)
 
         // ---------------------------------------------------------------------
         // Pairs

@@ -120,6 +120,16 @@ def mirror_pole(into_p, into_n, frequency):
     return 2 * math.pi * frequency / math.tan(lag)
 
 
+def gain_node_coupling(n_per_p_current, p_per_n_current):
+    """Resistances zn and zp that carry the difference current onto the inputs.
+
+    With V(N) = rin In + zn (In - Ip) and V(P) = rin Ip + zp (In - Ip), the
+    voltage at N per ampere into P alone is -zn, and that at P per ampere into N
+    alone is zp. The parts in phase with the current are kept.
+    """
+    return -n_per_p_current.real, p_per_n_current.real
+
+
 def error_pct(model_f0, transistor_f0):
     if not (model_f0 > 0 and transistor_f0 > 0):
         raise ModelError("both f0 must be positive")
@@ -171,19 +181,18 @@ SUPPLIES = {"vdd", "vss", "vcg", "vbn", "vbp"}
 OTRA_PLACES = {1: ("p1", "n1", "bpo", "g1"), 2: ("p2", "n2", "out", "g2"), 3: ("p3", "n3", "lpo", "g3")}
 
 
-def otra_with_parasitics(text, index):
-    """tolvan_otra as subcircuit tolvan_otra_INDEX, with the parasitic capacitors of that OTRA in the core.
+def otra_in_place(text, index):
+    """Subcircuit tolvan_otra_INDEX: OTRA INDEX as the core netlist under test has it.
 
-    The extracted core names the inner nets of OTRA INDEX xotraINDEX_NET. Every
-    plain capacitor with one end on such a net or on the OTRA's gain node is
-    added, its ends renamed to the OTRA's own nets, and an end on any other
-    signal net of the core taken to VSS.
+    The extracted core names the inner nets of OTRA INDEX xotraINDEX_NET. Its
+    devices are every transistor or resistor on such a net or on the gain
+    node, with the two input sinks, and its parasitics every plain capacitor
+    with one end there, an end on any other signal net of the core taken to
+    VSS. A core without such nets (the schematic) gives tolvan_otra itself.
+    Returns the subcircuit and the number of devices and capacitors taken.
     """
-    match = re.search(r"(?ims)^\.subckt\s+tolvan_otra\s(.*?)^\.ends\b[^\n]*", text)
-    if not match:
-        raise ModelError("no subcircuit tolvan_otra in the netlist")
-    body = match[0]
-    ports = dict(zip(OTRA_PLACES[index], ("P", "N", "Z", "G")))
+    place = OTRA_PLACES[index]
+    ports = dict(zip(place, ("P", "N", "Z", "G")))
     prefix = f"xotra{index}_"
 
     def rename(net):
@@ -194,19 +203,32 @@ def otra_with_parasitics(text, index):
             return ports[net]
         return net.upper() if net in SUPPLIES else "VSS"
 
-    added = []
+    devices, capacitors = [], []
     for line in subckt_lines(text, "tolvan_core"):
         words = line.split()
-        if len(words) < 4 or words[0][0].lower() != "c":
+        if len(words) < 4 or words[0].startswith("*"):
             continue
-        nets = [words[1].lower(), words[2].lower()]
-        inner = [net.startswith(prefix) or net == OTRA_PLACES[index][3] for net in nets]
-        if not any(inner) or set(nets) == {OTRA_PLACES[index][2], OTRA_PLACES[index][3]}:
-            continue
-        added.append(f"Cx{len(added)} {rename(nets[0])} {rename(nets[1])} {spice_number(words[3]):.6g}")
-    head = body.rsplit(".ends", 1)[0]
-    head = re.sub(r"(?i)^\.subckt\s+tolvan_otra\b", f".subckt tolvan_otra_{index}", head)
-    return head + "\n".join(added) + f"\n.ends tolvan_otra_{index}\n", len(added)
+        nets = [word for word in words[1:] if "=" not in word][:-1]
+        inner = any(net.lower().startswith(prefix) or net.lower() == place[3] for net in nets)
+        kind = words[0][0].lower()
+        if kind == "c":
+            if inner and {words[1].lower(), words[2].lower()} != {place[2], place[3]}:
+                capacitors.append(f"Cx{len(capacitors)} {rename(words[1])} {rename(words[2])} "
+                                  f"{spice_number(words[3]):.6g}")
+        elif kind == "x" and MIM not in line.lower() and nets and "sky130_fd_pr__" in line.lower():
+            sink = "res_" in line.lower() and any(net.lower() in place[:2] for net in nets)
+            if inner or sink:
+                renamed = [rename(word) if word in nets else word for word in words[1:]]
+                devices.append(f"Xd{len(devices)} " + " ".join(renamed))
+    if not devices:
+        match = re.search(r"(?ims)^\.subckt\s+tolvan_otra\s.*?^\.ends\b", text)
+        if not match:
+            raise ModelError("no subcircuit tolvan_otra in the netlist")
+        body = re.sub(r"(?i)^\.subckt\s+tolvan_otra\b", f".subckt tolvan_otra_{index}", match[0])
+        return body.rsplit(".ends", 1)[0] + f".ends tolvan_otra_{index}\n", 0, 0
+    lines = [f".subckt tolvan_otra_{index} P N Z G VCG VBN VBP VDD VSS", *devices, *capacitors,
+             f".ends tolvan_otra_{index}"]
+    return "\n".join(lines) + "\n", len(devices), len(capacitors)
 
 
 def copy_lines(tag, items, top, bottom):
@@ -285,7 +307,7 @@ def pair_deck(header, netlist, vb, dv16):
 def otra_deck(header, netlist, groups, lead, vb, dv16, dvq):
     text = Path(netlist).read_text()
     lines = ["Tolvan model fit, OTRAs in place and passives", f".include {header}", f".include {netlist}",
-             *[otra_with_parasitics(text, index)[0] for index in (1, 2, 3)],
+             *[otra_in_place(text, index)[0] for index in (1, 2, 3)],
              ".param vcm_v = {0.309*vdd}",
              "Vdd vdd 0 {vdd}", "Vcm vcm 0 {vcm_v}", "Vpd pd 0 0",
              "Xbias pd vcm vbref idac vcg vbn vbp vdd 0 tolvan_bias",
@@ -297,7 +319,6 @@ def otra_deck(header, netlist, groups, lead, vb, dv16, dvq):
               "Xr1a z1 vcm vcm vaq vb 0 tolvan_pair", "Xr1b z1 vcm vcm vaq vb 0 tolvan_pair",
               "Xr1sa z1 vcm vcm vb vb 0 tolvan_pair", "Xr1sb z1 vcm vcm vb vb 0 tolvan_pair",
               "Xr7a z1 vcm vcm vaf vb 0 tolvan_pair", "Xr7b z1 vcm vcm vaf vb 0 tolvan_pair",
-              *[f"Xr3{tag} vcm p1 n1 vaf vb 0 tolvan_pair" for tag in "abcd"],
               "Lo1 z1 n1 1e9", "Io1 0 n1 dc 0 ac 1", "Ipo1 0 p1 dc 0 ac 0", ""]
 
     # OTRA2 drives R8, R2, Cp and the pin load
@@ -305,7 +326,6 @@ def otra_deck(header, netlist, groups, lead, vb, dv16, dvq):
               *copy_lines("cpl", groups["cp_p"] + groups["cp_n"], "z2", "vcm"),
               "Xr8a z2 vcm vcm vaf vb 0 tolvan_pair", "Xr8b z2 vcm vcm vaf vb 0 tolvan_pair",
               "Xr2a z2 vcm vcm vaf vb 0 tolvan_pair", "Cload z2 0 2p", "Rload z2 vcm 50k",
-              "Xr7c vcm p2 n2 vaf vb 0 tolvan_pair", "Xr7d vcm p2 n2 vaf vb 0 tolvan_pair",
               "Lo2 z2 n2 1e9", "Io2 0 n2 dc 0 ac 1", "Ipo2 0 p2 dc 0 ac 0", ""]
 
     # OTRA3 drives the lead resistor and C2, R3 and R9
@@ -313,7 +333,6 @@ def otra_deck(header, netlist, groups, lead, vb, dv16, dvq):
               f"Xlead3 z3 c2l {lead}", *copy_lines("c2l", groups["c2"], "c2l", "vcm"),
               *[f"Xr3l{tag} z3 vcm vcm vaf vb 0 tolvan_pair" for tag in "abcd"],
               "Xr9a z3 vcm vcm vb vb 0 tolvan_pair", "Xr9b z3 vcm vcm vb vb 0 tolvan_pair",
-              "Xr2b vcm p3 n3 vaf vb 0 tolvan_pair",
               "Lo3 z3 n3 1e9", "Io3 0 n3 dc 0 ac 1", "Ipo3 0 p3 dc 0 ac 0", ""]
 
     # Passives alone, driven at 1 V with the far end on a sense source
@@ -324,25 +343,30 @@ def otra_deck(header, netlist, groups, lead, vb, dv16, dvq):
 
     # Current into N, then into P: R0 at 1 Hz, and both transresistances at the probe
     sweep = f"ac dec 10 1 {10 * PROBE_HZ:g}"
-    lines += [".control", "set num_threads=1", sweep, "let rin = real(v(n1))"]
+    lines += [".control", "set num_threads=1", sweep]
     for name in ("c1", "c2", "cp_p", "cp_n"):
         lines.append(f"let {name}_f = imag(i(vs_{name})) / (2 * pi * frequency)")
     lines.append("let rlead = real(1 / i(vs_lead))")
     for index in (1, 2, 3):
         lines += [f"let zn_mag_{index} = abs(v(z{index}))", f"let zn_re_{index} = real(v(z{index}))",
                   f"let zn_im_{index} = imag(v(z{index}))", f"meas ac r0_{index} find zn_mag_{index} at=1"]
+        for node in "np":
+            lines += [f"let {node}n_re_{index} = real(v({node}{index}))",
+                      f"let {node}n_im_{index} = imag(v({node}{index}))"]
     probes = [f"zn_{part}_{index}" for index in (1, 2, 3) for part in ("re", "im")]
-    probes += ["rin", "c1_f", "c2_f", "cp_p_f", "cp_n_f", "rlead"]
+    probes += [f"{node}n_{part}_{index}" for index in (1, 2, 3) for node in "np" for part in ("re", "im")]
+    probes += ["c1_f", "c2_f", "cp_p_f", "cp_n_f", "rlead"]
     for name in probes:
         lines += [f"meas ac {name}_probe find {name} at={PROBE_HZ:g}", f"echo \"{name} = $&{name}_probe\""]
     for index in (1, 2, 3):
         lines += [f"echo \"r0_{index} = $&r0_{index}\"", f"alter io{index} acmag=0", f"alter ipo{index} acmag=1"]
     lines += [sweep]
     for index in (1, 2, 3):
-        lines += [f"let zp_re_{index} = real(v(z{index}))", f"let zp_im_{index} = imag(v(z{index}))"]
         for part in ("re", "im"):
-            name = f"zp_{part}_{index}"
-            lines += [f"meas ac {name}_probe find {name} at={PROBE_HZ:g}", f"echo \"{name} = $&{name}_probe\""]
+            operator = "real" if part == "re" else "imag"
+            for name, node in ((f"zp_{part}_{index}", "z"), (f"np_{part}_{index}", "n"), (f"pp_{part}_{index}", "p")):
+                lines += [f"let {name} = {operator}(v({node}{index}))",
+                          f"meas ac {name}_probe find {name} at={PROBE_HZ:g}", f"echo \"{name} = $&{name}_probe\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -382,14 +406,22 @@ def model_deck(vdd, osdi, card):
 # Parameters
 # ------------------------------------------------------------------------------
 
-PARAMETER_UNITS = {"r0_1": "Ohm", "w0_1": "rad/s", "wm_1": "rad/s", "r0_2": "Ohm", "w0_2": "rad/s",
-                   "wm_2": "rad/s", "r0_3": "Ohm", "w0_3": "rad/s", "wm_3": "rad/s", "rin": "Ohm",
+PARAMETER_UNITS = {"r0_1": "Ohm", "w0_1": "rad/s", "wm_1": "rad/s", "zn_1": "Ohm", "zp_1": "Ohm",
+                   "r0_2": "Ohm", "w0_2": "rad/s", "wm_2": "rad/s", "zn_2": "Ohm", "zp_2": "Ohm",
+                   "r0_3": "Ohm", "w0_3": "rad/s", "wm_3": "rad/s", "zn_3": "Ohm", "zp_3": "Ohm", "rin": "Ohm",
                    "k": "S/V", "gcm": "S", "dv16": "V", "c1": "F", "c2": "F", "cp": "F", "rlead": "Ohm"}
 
 
 def parameters_from(dac, pair, otra):
-    values = {"dv16": dac["dv16"], "k": pair["k_s_per_v"], "gcm": pair["g_b"], "rin": otra["rin"],
-              "rlead": otra["rlead"], "c1": otra["c1_f"], "c2": otra["c2_f"], "cp": otra["cp_p_f"] - otra["cp_n_f"]}
+    values = {"dv16": dac["dv16"], "k": pair["k_s_per_v"], "gcm": pair["g_b"], "rlead": otra["rlead"],
+              "c1": otra["c1_f"], "c2": otra["c2_f"], "cp": otra["cp_p_f"] - otra["cp_n_f"]}
+    # Input voltages per ampere into N (second letter n) and into P (second letter p)
+    inputs = {}
+    for index in (1, 2, 3):
+        for name in ("nn", "pn", "np", "pp"):
+            inputs[name, index] = complex(otra[f"{name}_re_{index}"], otra[f"{name}_im_{index}"])
+        values[f"zn_{index}"], values[f"zp_{index}"] = gain_node_coupling(inputs[("np", index)], inputs[("pn", index)])
+    values["rin"] = abs(inputs[("pp", 1)] + inputs[("pn", 1)])
     for index in (1, 2, 3):
         r0 = otra[f"r0_{index}"]
         into_n = complex(otra[f"zn_re_{index}"], otra[f"zn_im_{index}"])
@@ -483,8 +515,9 @@ def fit_blocks(folder, header, netlist):
     dac = {"dv16": f0_taps[F0_CODE]}
     pair = read_figures(run_ngspice(folder, "model_pair.sp", pair_deck(header, netlist, levels["vb_v"], dac["dv16"])),
                         ["k_s_per_v", "g_b"])
-    names = [f"{kind}_{part}_{index}" for kind in ("zn", "zp") for part in ("re", "im") for index in (1, 2, 3)]
-    names += ["r0_1", "r0_2", "r0_3", "rin", "c1_f", "c2_f", "cp_p_f", "cp_n_f", "rlead"]
+    names = [f"{kind}_{part}_{index}" for kind in ("zn", "zp", "nn", "pn", "np", "pp")
+             for part in ("re", "im") for index in (1, 2, 3)]
+    names += ["r0_1", "r0_2", "r0_3", "c1_f", "c2_f", "cp_p_f", "cp_n_f", "rlead"]
     otra = read_figures(run_ngspice(folder, "model_otra.sp",
                                     otra_deck(header, netlist, groups, lead, levels["vb_v"], dac["dv16"],
                                               levels["dvq_v"])), names)
@@ -526,7 +559,10 @@ def main(argv=None):
     print(f"w0_3_krad = {values['w0_3'] / 1e3:.5g}")
     for index in (1, 2, 3):
         print(f"wm_{index}_mrad = {values[f'wm_{index}'] / 1e6:.5g}")
+        print(f"zn_{index}_ohm = {values[f'zn_{index}']:.5g}")
+        print(f"zp_{index}_ohm = {values[f'zp_{index}']:.5g}")
     print(f"gcm_us = {values['gcm'] * 1e6:.5g}")
+    print(f"rin_ohm = {values['rin']:.5g}")
     print(f"miller_1_ff = {1e15 / (values['r0_1'] * values['w0_1']):.5g}")
     print(f"miller_3_ff = {1e15 / (values['r0_3'] * values['w0_3']):.5g}")
     print(f"k_us_per_v = {values['k'] * 1e6:.5g}")
