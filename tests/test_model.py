@@ -135,16 +135,40 @@ def test_a_netlist_without_the_core_fails():
         model.core_elements(CORE.replace("tolvan_core", "tolvan_other"))
 
 
-def test_otra_parasitics_are_renamed_to_its_own_nets():
-    text, count = model.otra_with_parasitics(CORE, 1)
-    assert count == 3
-    assert ".subckt tolvan_otra_1 P N Z G" in text
+def test_otra_is_taken_from_the_extracted_core():
+    core = CORE.replace("Cw0 BPO n1", "X10 xotra1_a g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1\nCw0 BPO n1")
+    text, devices, capacitors = model.otra_in_place(core, 1)
+    assert (devices, capacitors) == (1, 3)
+    assert ".subckt tolvan_otra_1 P N Z G VCG VBN VBP VDD VSS" in text
     assert "a d1 4e-14" in text
     assert "a VSS 2e-15" in text
     assert "G VSS 3.9e-14" in text
     added = [line.split()[1:3] for line in text.splitlines() if line.startswith("Cx")]
     assert ["Z", "G"] not in added and ["G", "Z"] not in added
     assert "xotra2" not in text
+
+
+def test_otra_devices_follow_their_nets():
+    core = CORE.replace("Cw0 BPO n1", "X10 xotra1_a g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1\n"
+                        "X11 n1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=17.7\nCw0 BPO n1")
+    text, devices, _ = model.otra_in_place(core, 1)
+    assert devices == 2
+    assert "Xd0 a G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1" in text
+    assert "Xd1 N VSS VSS sky130_fd_pr__res_high_po_1p41 l=17.7" in text
+
+
+def test_schematic_core_gives_the_otra_itself():
+    core = CORE.replace("xotra1_", "inner_")
+    text, devices, capacitors = model.otra_in_place(core, 2)
+    assert (devices, capacitors) == (0, 0)
+    assert "XMpo Z a VDD VDD" in text and text.strip().endswith(".ends tolvan_otra_2")
+
+
+def test_gain_node_coupling_known_answer():
+    # V(N) = rin In + zn (In - Ip), V(P) = rin Ip + zp (In - Ip), rin = 6, zn = 550, zp = 36
+    n_per_p = 0 - 550
+    p_per_n = 36
+    assert model.gain_node_coupling(complex(n_per_p, 3), complex(p_per_n, -2)) == (550, 36)
 
 
 # ------------------------------------------------------------------------------
@@ -188,7 +212,8 @@ def test_model_with_ideal_blocks(tmp_path):
     assert shutil.which("openvaf") and shutil.which("ngspice"), "openvaf and ngspice are needed"
     osdi = model.compile_model(tmp_path)
     values = {"r0_1": 1e12, "w0_1": 1e2, "wm_1": 1e13, "r0_2": 1e12, "w0_2": 1e2, "wm_2": 1e13,
-              "r0_3": 1e12, "w0_3": 1e2, "wm_3": 1e13, "rin": 1e-3, "k": 2e-4, "gcm": 0.0, "dv16": 0.1,
+              "r0_3": 1e12, "w0_3": 1e2, "wm_3": 1e13, "rin": 1e-3,
+              "zn_1": 0.0, "zp_1": 0.0, "zn_2": 0.0, "zp_2": 0.0, "zn_3": 0.0, "zp_3": 0.0, "k": 2e-4, "gcm": 0.0, "dv16": 0.1,
               "c1": 5e-12, "c2": 5e-12, "cp": 0.0, "rlead": 1e-3}
     (tmp_path / "card.inc").write_text(model.model_card(values))
     model.run_ngspice(tmp_path, "model_ac.sp", model.model_deck(1.8, osdi, tmp_path / "card.inc"))
