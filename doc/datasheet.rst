@@ -151,8 +151,10 @@ vcm_notch_ripple    5 mVpp or less, own        2.91 mVpp               ss_1v62_m
 =================== ========================== ======================= ===================== ========
 
 At typical the low-pass f0 is 0.481, 1.021 and 2.09 MHz at codes 0, 16 and
-31 (bench lp_ac), and the band-pass Q at code 7 is 1.09. The rows model_f0,
+31 (bench lp_ac), and the band-pass Q at code 7 is 1.09. The rows
 logic_bench, logic_reset, logic_routed and logic_slack have no bench yet.
+Row model_f0 has its bench but no CI run, and its runs at each corner are
+given in section 10.
 The misses share one cause. Each device of a pair conducts from its driving
 node to a virtual ground with several times the pair's conductance, so each
 OTRA output stage drives a load near 1 mS with a gain near one. The OTRA
@@ -244,4 +246,74 @@ Target                 Run                                            Result
 ``make ringdown-low``  band-pass at F0 = 0 and Q code 15, 40          6 latch and 6 oscillate at
                        mismatch samples at ss_1v62_m40 and            ss_1v62_m40, 6 latch and 3
                        ff_1v98_m40                                    oscillate at ff_1v98_m40
+``make model-maps``    the model over every mode, F0 code and Q code  f0 0.49 to 2.09 MHz at Q code 8,
+                       with the parameters of bench model at          Q 0.49 to 3.77 at F0 = 16, in
+                       tt_1v80_27                                     every mode
 ====================== ============================================== ================================
+
+10 Behavioural model
+====================
+
+model/tolvan.va is a Verilog-A model of the filter for OpenVAF, with the
+pins of the IP in the order of spice/tolvan.spice, so that it can stand in
+for the subcircuit in a system deck. ``make build`` compiles it into
+build/model/tolvan.osdi, which a deck loads with ``pre_osdi``, and its
+parameters go on the ``.model`` card. The control pins are read as logic
+levels against VDD / 2, EN low holds every OTRA output at VCM, and VCM is
+driven at 0.309 VDD.
+
+Each OTRA gives an output R0 / (1 + s/w0) times the current into P less the
+current into N, and the current into P first passes a mirror pole wm, which
+is how common-mode input current reaches the output. Each input is a
+resistance rin to VCM, and the difference current also appears at N times zn
+and at P times zp, because the gain node reaches N through the drain of its
+common-gate device. Each pair is two conductances, gcm + k (VA - VB) from
+its driving node into N and gcm into P, so the common-mode load of every
+pair reaches the OTRA inputs as in the circuit. The gate lines are
+VAF - VB = dv16 f0_tap(F0) and VAQ - VB = q_tap(Q) (VAF - VB), with the
+tables in model/tolvan_taps.va written by scripts/model_taps.py from the
+string DACs. C1, C2, the lead resistor in series with C2 and Cp complete
+the Fleischer-Tow circuit of section 1.
+
+Bench model (scripts/model.py) fits the parameters for one corner from
+block decks of its own, as listed in the following table.
+
+=================== ==================================================================
+Parameter           Fitted from
+=================== ==================================================================
+dv16                bias, both strings and the three gate-line buffers at F0 = 16
+k, gcm              one half-unit pair on VB and VB + dv16, drain 10 mV about VCM
+r0, w0, wm          each OTRA with its loop closed only at DC and loaded by the pairs,
+(each OTRA)         capacitors and pin load of its place at F0 = 16 and Q = 8. R0 is
+                    read at 1 Hz, w0 from the transresistance into N at 1 MHz, and wm
+                    from the lag of the output for current into P behind that into N
+zn, zp, rin         the input voltages of the same runs at 1 MHz, parts in phase
+c1, c2, cp, rlead   the capacitors and the lead resistor of the core under test,
+                    extracted coupling between the same nets included, measured alone
+=================== ==================================================================
+
+The OTRA decks take each OTRA's devices and inner parasitic capacitors from
+the extracted core, so the fit follows the drawn circuit. The bench then
+runs the model and the whole transistor circuit through the same low-pass
+AC sweep at F0 = 16 and Q = 8 and fits both with scripts/fit.py, and row
+model_f0 holds the two f0 within 3%. The runs of ``signoff sim
+signoff/tolvan.toml model`` at each corner on the extracted core gave the
+figures in the following table (about 90 s a corner).
+
+============ ========== =============== ========= ========= ============
+Corner       Model f0   Transistor f0   Error     Model Q   Transistor Q
+============ ========== =============== ========= ========= ============
+tt_1v80_27   1.039 MHz  1.026 MHz       1.23%     1.12      1.14
+ss_1v62_m40  0.670 MHz  0.653 MHz       2.71%     1.40      1.37
+ss_1v62_85   0.723 MHz  0.719 MHz       0.47%     1.13      1.15
+ff_1v98_m40  1.460 MHz  1.426 MHz       2.38%     1.15      1.17
+ff_1v98_85   1.301 MHz  1.303 MHz       0.15%     1.11      1.17
+============ ========== =============== ========= ========= ============
+
+Without zn and zp the model runs 11% high at ss_1v62_m40, where zn is about
+550 Ohm against 90 Ohm at typical. The parameters are fitted at the middle
+codes, so the load that the pairs put on each OTRA output, which moves the
+Miller capacitance, is that of F0 = 16 at every code. ``make model-maps``
+runs the model with the typical parameters over every mode, F0 code and Q
+code and writes f0 and Q of its two slowest poles to records/model_maps.toml.
+The model carries no distortion term.

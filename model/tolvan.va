@@ -40,32 +40,33 @@ module tolvan(IN, OUT, VCM, EN, MODE_2, MODE_1, MODE_0, F0_4, F0_3, F0_2, F0_1, 
     electrical p1, n1, m1, s1, bpo, p2, n2, m2, s2, p3, n3, m3, s3, lpo, c2b;
 
     // -------------------------------------------------------------------------
-    // Parameters, fitted from the block benches of one corner
+    // Parameters, fitted from the block benches of one corner (defaults at
+    // tt_1v80_27)
     // -------------------------------------------------------------------------
 
-    parameter real r0_1      = 8.5e6    from (0:inf);    // OTRA1 transresistance (Ohm)
-    parameter real w0_1      = 9.2e4    from (0:inf);    // OTRA1 pole (rad/s)
-    parameter real wm_1      = 4e8      from (0:inf);    // OTRA1 mirror pole (rad/s)
-    parameter real zn_1      = 30       from (-inf:inf);    // OTRA1 gain node to N (Ohm)
-    parameter real zp_1      = 5        from (-inf:inf);    // OTRA1 gain node to P (Ohm)
-    parameter real r0_2      = 1.8e7    from (0:inf);
-    parameter real w0_2      = 8.6e4    from (0:inf);
-    parameter real wm_2      = 4e8      from (0:inf);
-    parameter real zn_2      = 30       from (-inf:inf);
-    parameter real zp_2      = 5        from (-inf:inf);
-    parameter real r0_3      = 1.1e7    from (0:inf);
-    parameter real w0_3      = 6.9e4    from (0:inf);
-    parameter real wm_3      = 4e8      from (0:inf);
-    parameter real zn_3      = 30       from (-inf:inf);
-    parameter real zp_3      = 5        from (-inf:inf);
-    parameter real rin       = 25       from (0:inf);    // OTRA input resistance (Ohm)
-    parameter real k         = 1.9e-4   from (0:inf);    // half-unit pair conductance per volt of VA - VB (S/V)
+    parameter real r0_1      = 1.27e7   from (0:inf);    // OTRA1 transresistance (Ohm)
+    parameter real w0_1      = 5.5e4    from (0:inf);    // OTRA1 pole (rad/s)
+    parameter real wm_1      = 5.4e8    from (0:inf);    // OTRA1 mirror pole (rad/s)
+    parameter real zn_1      = 90       from (-inf:inf); // OTRA1 gain node to N (Ohm)
+    parameter real zp_1      = 6.2      from (-inf:inf); // OTRA1 gain node to P (Ohm)
+    parameter real r0_2      = 2.2e7    from (0:inf);
+    parameter real w0_2      = 6.1e4    from (0:inf);
+    parameter real wm_2      = 5.4e8    from (0:inf);
+    parameter real zn_2      = 97       from (-inf:inf);
+    parameter real zp_2      = 5.3      from (-inf:inf);
+    parameter real r0_3      = 1.26e7   from (0:inf);
+    parameter real w0_3      = 5.5e4    from (0:inf);
+    parameter real wm_3      = 5.4e8    from (0:inf);
+    parameter real zn_3      = 90       from (-inf:inf);
+    parameter real zp_3      = 6.2      from (-inf:inf);
+    parameter real rin       = 8.2      from (0:inf);    // OTRA input resistance (Ohm)
+    parameter real k         = 1.94e-4  from (0:inf);    // half-unit pair conductance per volt of VA - VB (S/V)
     parameter real gcm       = 4.7e-5   from [0:inf);    // half-unit device conductance with its gate on VB (S)
-    parameter real dv16      = 0.1025   from (0:inf);    // VAF - VB at f0 code 16 (V)
-    parameter real c1        = 4.3e-12  from (0:inf);
-    parameter real c2        = 4.3e-12  from (0:inf);
-    parameter real cp        = 0.23e-12 from [0:inf);
-    parameter real rlead     = 5e3      from (0:inf);    // in series with C2 (Ohm)
+    parameter real dv16      = 0.1024   from (0:inf);    // VAF - VB at f0 code 16 (V)
+    parameter real c1        = 4.35e-12 from (0:inf);
+    parameter real c2        = 4.34e-12 from (0:inf);
+    parameter real cp        = 2.16e-13 from [0:inf);
+    parameter real rlead     = 4.88e3   from (0:inf);    // in series with C2 (Ohm)
     parameter real vcm_ratio = 0.309    from (0:1);      // VCM over VDD
 
     // -------------------------------------------------------------------------

@@ -6,12 +6,14 @@
 
 The DAC chain (bias, both strings and the gate-line buffers) gives VAF - VB at
 every f0 code and the Q tap fractions. A half-unit pair on those lines gives
-k. Each OTRA, loaded as in its place at the middle codes and with its loop
-closed only at DC, gives R0 at 1 Hz and the pole w0 from its transresistance
-at 1 MHz. C1, C2, Cp, the Miller capacitors and the lead resistor are copied
-from the core netlist under test, parasitic capacitors included, and measured
-alone. The model and the whole transistor circuit then run the same low-pass
-AC sweep, and both are fitted by scripts/fit.py.
+k and the conductance gcm of a device on VB. Each OTRA, taken from the core
+under test and loaded as in its place at the middle codes, with its loop
+closed only at DC, gives R0 at 1 Hz, the pole w0 from its transresistance at
+1 MHz, the mirror pole wm from the lag of its P input, and the input
+resistance and gain-node coupling from its input voltages. C1, C2, Cp and
+the lead resistor are copied from the core, parasitic capacitors included,
+and measured alone. The model and the whole transistor circuit then run the
+same low-pass AC sweep, and both are fitted by scripts/fit.py.
 """
 
 import argparse

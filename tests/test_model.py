@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import fit  # noqa: E402
 import model  # noqa: E402
 import model_maps  # noqa: E402
+import model_taps  # noqa: E402
 
 CORE = """* cells
 .subckt tolvan_otra P N Z G VCG VBN VBP VDD VSS
@@ -265,3 +266,33 @@ def test_a_garbled_map_file_fails(tmp_path):
     (tmp_path / "maps_lp.txt").write_text("1e4 1 0\n2e4 one 0\n" * 10)
     with pytest.raises(fit.FitError):
         model_maps.read_maps(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Tap tables
+# ------------------------------------------------------------------------------
+
+
+def test_f0_taps_follow_the_string():
+    ratios = model_taps.f0_ratios((ROOT / "spice" / "tolvan_dac_f0.spice").read_text())
+    assert len(ratios) == 32 and ratios[16] == 1.0
+    steps = [ratios[code + 1] / ratios[code] for code in range(31)]
+    assert min(steps) == pytest.approx(1.047, abs=0.002) and max(steps) == pytest.approx(1.047, abs=0.002)
+    assert ratios[31] / ratios[0] == pytest.approx(4.2, rel=0.01)
+
+
+def test_q_taps_double_from_code_8():
+    fractions = model_taps.q_fractions()
+    assert fractions[0] == 1.0
+    assert fractions[7] == pytest.approx(60 / 120) and fractions[8] == pytest.approx(100 / 120)
+
+
+def test_a_broken_string_fails():
+    text = (ROOT / "spice" / "tolvan_dac_f0.spice").read_text().replace("t16     t15", "t16     t99")
+    with pytest.raises(model_taps.TapError):
+        model_taps.f0_ratios(text)
+
+
+def test_committed_tables_are_those_of_the_generator():
+    text = model_taps.taps_text((ROOT / "spice" / "tolvan_dac_f0.spice").read_text())
+    assert (ROOT / "model" / "tolvan_taps.va").read_text() == text
