@@ -515,3 +515,73 @@ with the split of two, because the parked units keep their own mismatch.
 Bench ringdown read Q up to 7.87 at Q code 15 (ss_1v62_m40, F0 = 31), which
 breaks row ringdown_q_max, and q_sweep gave 9.54%. It was not kept.
 
+
+2.8 Distortion at 1.62 V
+------------------------
+
+Row thd_1v62 is missed at ss_1v62_m40 only (-38.9 dBc on the extracted core
+in the CI run, -47.3 to -51.1 dBc at the other corners), and odd orders
+dominate there. The bench thd deck was run at ss_1v62_m40 with BPO and LPO
+written as well, and the harmonics were taken from the last four periods as
+scripts/thd.py takes them. The input at IN is clean (HD2 -62 dBc, HD3 below
+-100 dBc), so the distortion is made in the core.
+
+================================== ======= ======= ======= =======
+Run at ss_1v62_m40, OUT            THD     HD2     HD3     HD5
+================================== ======= ======= ======= =======
+Extracted core, 200 mVpp           -38.9   -58.2   -40.3   -46.2
+Extracted core, 100 mVpp           -43.1   -52.7   -44.0   -55.2
+Schematic core, 200 mVpp           -43.5   -51.3   -45.6   -51.5
+Schematic core, XMsp doubled       -46.4   -46.8   -58.3   -69.1
+================================== ======= ======= ======= =======
+
+Halving the input lowered HD3 by only 3.7 dB, against the 6 dB of a weak
+cubic term, and HD2 rose. One pair between ideal virtual grounds (bench
+pair_hd2) gives HD3 of -44.3 to -45.0 dBc at a margin of 0.20 V at every
+corner, so the pairs alone do not explain a corner that is 8 dB worse than
+the others. The OTRA output stage idles at 20.7 uA at ss_1v62_m40 against
+37.3 uA at typical (bench otra), and OTRA2 delivers the load current of R7
+and R8 at OUT, so crossover in the class-AB stage was suspected.
+
+**Output quiescent doubled, not kept.** XMsp, which sets the translinear
+reference of the class-AB loop, was widened from W=1.6 to 3.2 in all three
+OTRAs on the schematic core. HD3 at OUT fell from -45.6 to -58.3 dBc and HD5
+from -51.5 to -69.1 dBc, which shows the crossover, and THD went from -43.5
+to -46.4 dBc, now set by HD2. The supply current at typical rose from 1.273
+to 1.401 mA (bench supply, schematic core), against the limit of 1.3 mA, so
+it was not kept. A class-AB reference that rises at the slow cold corner and
+holds its typical value, or a quiescent current taken from the input sinks,
+would be the next attempt. Neither has been built.
+
+2.9 Fit of f0 and Q
+-------------------
+
+scripts/fit.py took the numerator of each response as one term (k for a
+low-pass, k s for a band-pass, k s^2 for a high-pass). The band-pass of this
+filter also carries some low-pass, so that fit moved the poles. The peak of
+the band-pass response at typical (bench q_sweep, F0 = 16) moves by 2.06%
+over the sixteen Q codes, while the fit gave f0 from 0.910 to 0.993 MHz
+(9.10%), and the model bench saw the same fit move f0 by several percent on
+a model whose poles moved by about 0.7%. A test response of a band-pass at
+0.9 MHz and Q = 0.6 with a quarter of low-pass added read 0.759 MHz and
+Q = 0.47 with the old fit.
+
+The fit now solves for a numerator of its own (b0 + b1 s + b2 s^2, with the
+term of the kind set to one) and takes f0 and Q from the denominator alone.
+The data of the last clean-clone CI run, fitted again with it, give the
+figures in the following table. The Q of the low-pass at Q code 4 came out
+0.661 to 0.709 over the corners against the setting of 0.707, where the old
+fit gave 0.686 to 0.844.
+
+================= ============ ============= ============ =================
+Row               Old fit      At            New fit      At
+================= ============ ============= ============ =================
+main_f0_typical   1.014 MHz    tt_1v80_27    1.044 MHz    tt_1v80_27
+f0_reach_low      0.659 MHz    ff_1v98_m40   0.689 MHz    ff_1v98_m40
+f0_reach_high     1.259 MHz    ss_1v62_m40   1.432 MHz    ss_1v62_m40
+q_bp              1.41         ss_1v62_m40   1.125        ss_1v62_m40
+q_sweep_f0        9.10%        tt_1v80_27    0.40%        tt_1v80_27
+f0_mismatch       75.7%        sample 12     76.3%        sample 12
+================= ============ ============= ============ =================
+
+The attempts on Q in section 2.4 were judged with the old fit.

@@ -4,11 +4,17 @@
 # ==============================================================================
 """Fit f0 and Q of a second-order section.
 
-The response is taken as H(s) = N(s) / (a0 + a1 s + a2 s^2), with N(s) = k for a
-low-pass, k s for a band-pass and k s^2 for a high-pass. Multiplying through
-gives a problem that is linear in a0, a1, a2 (Levy's method), solved by least
-squares on the points between f0/band and f0*band, then repeated once around
-the refined f0.
+The response is taken as H(s) = N(s) / (a0 + a1 s + a2 s^2) with a numerator
+N(s) = b0 + b1 s + b2 s^2 of its own, and f0 and Q are those of the
+denominator. The kind names the numerator term that dominates (b0 for a
+low-pass, b1 for a band-pass, b2 for a high-pass), which is set to one.
+Multiplying through gives a problem that is linear in the coefficients (Levy's
+method), solved by least squares on the points between f0/band and f0*band,
+then repeated around the refined f0.
+
+The other two numerator terms are fitted rather than taken as zero, because a
+feedthrough path of the circuit (a band-pass output with some low-pass in it,
+say) otherwise moves the fitted poles by several percent.
 """
 
 import argparse
@@ -55,15 +61,18 @@ def _solve(frequency, response, order):
     # Frequency scaled to the middle of the band, for conditioning
     reference = math.sqrt(frequency.min() * frequency.max())
     s = 1j * frequency / reference
-    # N(s)/H(s) = (a0 + a1 s + a2 s^2) / k, linear in the a's
-    target = s**order / response
-    basis = np.stack([np.ones_like(s), s, s**2], axis=1)
+    # H (a0 + a1 s + a2 s^2) - sum of the other b_k s^k = s^order, linear in the unknowns
+    others = [power for power in range(3) if power != order]
+    basis = np.stack([response, response * s, response * s**2] + [-(s**power) for power in others], axis=1)
+    target = s**order
+    weights = 1.0 / np.abs(target)
+    basis = basis * weights[:, None]
+    target = target * weights
     rows = np.concatenate([basis.real, basis.imag])
     values = np.concatenate([target.real, target.imag])
-    weights = 1.0 / np.abs(np.concatenate([target, target]))
-    coefficients, *_ = np.linalg.lstsq(rows * weights[:, None], values * weights, rcond=None)
+    coefficients, *_ = np.linalg.lstsq(rows, values, rcond=None)
     # An inverting response turns every coefficient round
-    a0, a1, a2 = coefficients * np.sign(coefficients[2])
+    a0, a1, a2 = coefficients[:3] * np.sign(coefficients[2])
     if a0 <= 0 or a2 <= 0 or a1 == 0:
         raise FitError(f"no second-order fit (a0={a0:.3g}, a1={a1:.3g}, a2={a2:.3g})")
     w0 = math.sqrt(a0 / a2)

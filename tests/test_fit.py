@@ -61,6 +61,19 @@ def test_feedthrough_far_above_the_band_leaves_the_fit():
     assert found_q == pytest.approx(0.65, rel=0.05)
 
 
+@pytest.mark.parametrize("kind, leak", [("bp", 0.25), ("bp", -0.25), ("lp", 0.3), ("hp", 0.3)])
+def test_numerator_feedthrough_leaves_the_poles(kind, leak):
+    # a second numerator term inside the band, as a band-pass output with some
+    # low-pass in it gives; the poles are those of the denominator still
+    s = 2j * np.pi * FREQUENCY
+    w0 = 2 * np.pi * 0.9e6
+    other = {"bp": w0**2, "lp": s * w0, "hp": s * w0}[kind]
+    response = biquad(FREQUENCY, 0.9e6, 0.6, kind) + leak * other / (s**2 + s * w0 / 0.6 + w0**2)
+    found_f0, found_q = fit.fit_biquad(FREQUENCY, response, kind)
+    assert found_f0 == pytest.approx(0.9e6, rel=1e-3)
+    assert found_q == pytest.approx(0.6, rel=1e-3)
+
+
 def test_quarter_turn_starts_near_f0():
     assert fit.quarter_turn(FREQUENCY, biquad(FREQUENCY, 1.5e6, 0.707, "lp")) == pytest.approx(1.5e6, rel=0.02)
     assert fit.quarter_turn(FREQUENCY, biquad(FREQUENCY, 0.5e6, 3.0, "hp")) == pytest.approx(0.5e6, rel=0.02)
