@@ -116,7 +116,10 @@ XCrd    csen    cref  sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
 * OTRA with its loop closed only at DC, for R0
 * ------------------------------------------------------------------------------
 
-* 5 kOhm is the R1 and R7 load of OTRA1 at the middle code
+* 5 kOhm is the conductance of R1 and R7 on OTRA1 at the middle code. The
+* pairs' common-mode load, which brings the load in the filter to about
+* 1.4 kOhm, is left out, so R0 here is the amplifier's own. Bench model
+* measures each OTRA in its place.
 Xol     pol nol zol gol vcg vbn vbp vdd 0  tolvan_otra
 XCcol1  gol     zol   sky130_fd_pr__cap_mim_m3_1  w=10  l=10
 XCcol2  gol     zol   sky130_fd_pr__cap_mim_m3_1  w=10  l=10

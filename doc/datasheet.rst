@@ -135,6 +135,26 @@ a      1.00 0.91 0.83 0.77 0.71  0.63 0.56 0.50 0.83 0.72 0.59 0.50 0.40 0.33 0.
 The middle codes are F0 = 16 with Q = 4 in low-pass mode, and F0 = 16 with
 Q = 7 in band-pass and notch modes.
 
+The control block tolvan_ctrl is combinational. It decodes MODE into the
+four pair enables, passes F0 and Q to the DAC switch trees as true and
+complement selects, and drives PD. With EN low every enable and select is at
+its power-down value whatever MODE, F0 and Q are. The codes come from the
+modem's registers, and the block's share of the 20 ns register clock is
+4 ns, with 8 ns each in the modem before and after it. It is mapped onto
+sky130_fd_sc_hd by Yosys for the whole-circuit benches, and placed and routed
+by the stock OpenROAD flow on a 60 x 60 um die (105 cells with taps and the
+flow's buffers, 27% utilization). The timing of the routed block with a 5%
+derate is given in the following table (bench ctrl_flow, kit views
+ss_n40C_1v60 and ff_n40C_1v95, the nearest that the PDK has to 1.62 and
+1.98 V).
+
+====== ============ ==========
+Corner Setup slack  Hold slack
+====== ============ ==========
+slow   0.67 ns      1.11 ns
+fast   2.91 ns      0.34 ns
+====== ============ ==========
+
 5 Performance
 =============
 

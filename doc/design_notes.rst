@@ -549,9 +549,27 @@ OTRAs on the schematic core. HD3 at OUT fell from -45.6 to -58.3 dBc and HD5
 from -51.5 to -69.1 dBc, which shows the crossover, and THD went from -43.5
 to -46.4 dBc, now set by HD2. The supply current at typical rose from 1.273
 to 1.401 mA (bench supply, schematic core), against the limit of 1.3 mA, so
-it was not kept. A class-AB reference that rises at the slow cold corner and
-holds its typical value, or a quiescent current taken from the input sinks,
-would be the next attempt. Neither has been built.
+it was not kept.
+
+**Low-threshold reference device, not kept.** XMsp was made an
+nfet_01v8_lvt (W=0.42 L=8) against the standard-threshold VBN diode, so that
+the threshold difference adds more overdrive where the bias current is
+small. The output stage idled at 11.9 uA at typical and 6.9 uA at
+ss_1v62_m40 (bench otra), a ratio of 0.58 against 0.555 before, which is
+far too little to matter, so no distortion run was made.
+
+**Reference from the input mirror, not kept.** The input branches follow
+VCM / R and fall only from 128 to 105 uA from typical to ss_1v62_m40, while
+IREF falls by a third. XMsp was driven from a diode XMnr fed by a small copy
+XMsr of the input mirror (pfet_01v8_lvt W=4.2 L=1 on d1). The output stage
+then idled at 41.8 uA at typical, THD at ss_1v62_m40 on the schematic core
+was -45.0 dBc (HD2 -47.8, HD3 -49.4 dBc) against -43.5 dBc before, and the
+supply at typical was 1.297 mA (bench supply, schematic core). The gain in
+THD is about 1.5 dB, which the extracted core (4.6 dB worse than the
+schematic in the runs above) would not carry past -40 dBc, and the supply
+had 3 uA left, so it was not kept. Meeting thd_1v62 needs the quiescent
+current of the doubled run at ss_1v62_m40 without its cost at typical,
+which means taking current from elsewhere in the budget of section 11.4.
 
 2.9 Fit of f0 and Q
 -------------------

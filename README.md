@@ -58,9 +58,9 @@ make          # whole circuit at tt_1v80_27, prints f0, Q, rejection and supply 
 make check    # tests, then signoff run on signoff/tolvan.toml and signoff/tolvan_core.toml
 ```
 
-The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice, Yosys (with read_slang), Magic and Netgen, Python 3 with numpy, pytest and klayout, and the SKY130 PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Rows not yet met and parts not yet built stand in signoff/pending, which CI prints after every run, so a run whose only failures are listed there ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice, Yosys (with read_slang), Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), Python 3 with numpy, pytest and klayout, and the SKY130 PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Rows not yet met and parts not yet built stand in signoff/pending, which CI prints after every run, so a run whose only failures are listed there ends SIGNOFF OPEN.
 
-`make layout` draws the core into build/layout/tolvan_core.gds, and doc/core_layout.png is its picture. Other targets are `make corners` (the main benches at every corner), `make dacs` (rewrites the two string DACs from scripts/dac_strings.py), `make modes` (the largest input per mode and Q code, datasheet section 3), `make ringdown-low` (band-pass at F0 = 0 and Q code 15 with 40 mismatch samples at both cold corners), `make model-maps` (f0 and Q of the Verilog-A model over every code and mode, into records/model_maps.toml), `make plots` (the datasheet curves) and `make clean`.
+`make layout` draws the core into build/layout/tolvan_core.gds, and doc/core_layout.png is its picture. Other targets are `make corners` (the main benches at every corner), `make dacs` (rewrites the two string DACs from scripts/dac_strings.py), `make modes` (the largest input per mode and Q code, datasheet section 3), `make ringdown-low` (band-pass at F0 = 0 and Q code 15 with 40 mismatch samples at both cold corners), `make model-maps` (f0 and Q of the Verilog-A model over every code and mode, into records/model_maps.toml), `make ctrl-sim` (the Icarus benches of tolvan_ctrl), `make ctrl-flow` (tolvan_ctrl through the stock OpenROAD flow), `make plots` (the datasheet curves) and `make clean`.
 
 ## Layout of the repository
 
@@ -68,9 +68,10 @@ The project needs `signoff`, the sign-off command installed on the build machine
 |---|---|
 | spice/ | one subcircuit a block, and the top level tolvan.spice that only wires them |
 | rtl/ | tolvan_ctrl.sv, the combinational control |
+| flow/ | design configuration, SDC and timing script of tolvan_ctrl for the stock OpenROAD flow |
 | layout/ | core.py, which draws tolvan_core with klayout.db, and picture.py |
-| benches/ | ngspice decks, named after the benches of the rows |
-| scripts/ | f0 and Q fit, THD, ring-down, loop gain, logic netlist writer, DAC generator, plots |
+| benches/ | ngspice decks named after the benches of the rows, and the Icarus testbenches of tolvan_ctrl |
+| scripts/ | f0 and Q fit, THD, ring-down, loop gain, model bench and code maps, logic benches and flow, logic netlist writer, DAC generator, plots, results table |
 | tests/ | pytest tests of the scripts, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | tolvan.toml (every row, whole circuit), tolvan_core.toml (the drawn core alone), the locked limits and the pending list |
 | records/ | configurations of the runs kept outside CI (make modes, make ringdown-low), and the model's code maps (make model-maps) |
