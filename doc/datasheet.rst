@@ -59,7 +59,7 @@ OUT        output     filter output, referred to VCM
 VCM        output     signal ground, 4/13 of VDD, and the return of IN
 EN         input      high to run, low for power-down with every switch open
 MODE[2:0]  input      response, table in section 4
-F0[4:0]    input      f0 code, 0.48 to 2.09 MHz at typical, 4.7% a step
+F0[4:0]    input      f0 code, 0.50 to 2.25 MHz at typical, 5.0% a step
 Q[3:0]     input      Q code, table in section 4
 ========== ========== ========================================================
 
@@ -159,23 +159,26 @@ fast   2.91 ns      0.34 ns
 =============
 
 The figures below were made by ``signoff run signoff/tolvan.toml`` in the CI
-run on a clean clone of 2026-12-24 at the five corners of section 3, with the
-core as its Magic extraction and the other blocks as schematics with
-estimated wire loads. Bench loops probes the core's schematic. The worst
-corner is named in each row. Rows marked own are the project's additions to
-the specification.
+run on a clean clone of commit d407ab1 on 2026-12-24 at the five corners of
+section 3, with the core as its Magic extraction and the other blocks as
+schematics with estimated wire loads. Bench loops probes the core's
+schematic. Row model_f0 compares the Verilog-A model of section 10 with that
+circuit, and the logic rows judge tolvan_ctrl as RTL, as its Yosys netlist
+and as the block routed by the stock OpenROAD flow. f0 and Q are the poles
+of a second-order fit to each response. The worst corner is named in each
+row, and rows marked own are the project's additions to the specification.
 
 =================== ========================== ======================= ===================== ========
 Row                 Limit                      Worst figure            At                    Status
 =================== ========================== ======================= ===================== ========
-main_f0_typical     0.9 to 1.1 MHz             1.014 MHz               tt_1v80_27            met
+main_f0_typical     0.9 to 1.1 MHz             1.044 MHz               tt_1v80_27            met
 main_rejection      20 dB or more              29.8 dB                 ff_1v98_m40           met
-f0_reach_low        0.8 MHz or less            0.659 MHz               ff_1v98_m40           met
-f0_reach_high       1.25 MHz or more           1.259 MHz               ss_1v62_m40           met
-f0_mismatch         10% or less, 40 samples    75.7%, 6 over 10%       ss, 1.62 V, 27 C      missed
+f0_reach_low        0.8 MHz or less            0.689 MHz               ff_1v98_m40           met
+f0_reach_high       1.25 MHz or more           1.432 MHz               ss_1v62_m40           met
+f0_mismatch         10% or less, 40 samples    76.3%, 6 over 10%       ss, 1.62 V, 27 C      missed
 thd_1v62            -40 dBc or less            -38.9 dBc               ss_1v62_m40, 1.62 V   missed
-q_bp                0.85 to 1.15               1.41 (1.09 at tt)       ss_1v62_m40           missed
-q_sweep_f0          3% or less                 9.10%                   tt_1v80_27            missed
+q_bp                0.85 to 1.15               1.125                   ss_1v62_m40           met
+q_sweep_f0          3% or less                 0.40%                   tt_1v80_27            met
 notch_depth         30 dB or more              18.3 dB                 tt_1v80_27            missed
 supply_current      1.3 mA or less             1.273 mA                tt_1v80_27            met
 otra_phase_margin   45 deg or more             51.2 deg                ss_1v62_85            met
@@ -183,25 +186,75 @@ buffer_phase_margin 45 deg or more             68.6 deg                ff_1v98_m
 bias_start          2 uA or more               6.80 uA                 ss_1v62_m40           met
 thd_1v80_stretch    -50 dBc or less, stretch   -51.4 dBc               tt_1v80_27            met
 noise_stretch       250 uVrms or less, stretch 1798 uVrms              tt_1v80_27            missed
+model_f0            3% or less (model)         1.67%                   ff_1v98_85            met
+logic_bench         0 failures                 0                       (logic)               met
+logic_reset         0 unknown outputs          0                       (logic)               met
+logic_routed        0 violations               0                       (logic)               met
+logic_slack         0 ns or more               0.34 ns                 fast corner, hold     met
 ringdown_q_min      3.5 or more, own           4.05                    ss_1v62_85            met
 ringdown_q_max      6.5 or less, own           6.49                    ss_1v62_m40           met
 vcm_notch_ripple    5 mVpp or less, own        2.91 mVpp               ss_1v62_m40           met
 =================== ========================== ======================= ===================== ========
 
-At typical the low-pass f0 is 0.481, 1.021 and 2.09 MHz at codes 0, 16 and
-31 (bench lp_ac), and the band-pass Q at code 7 is 1.09. The rows
-logic_bench, logic_reset, logic_routed and logic_slack have no bench yet.
-Row model_f0 has its bench but no CI run, and its runs at each corner are
-given in section 10.
-The misses share one cause. Each device of a pair conducts from its driving
-node to a virtual ground with several times the pair's conductance, so each
-OTRA output stage drives a load near 1 mS with a gain near one. The OTRA
-then refers a Miller capacitance to its input that moves with the load, the
-corner and the output-stage current, and adds a lag that grows with f0. A
-resistor of 5 kOhm in series with C2 leads the lag, and the balance pair R9
-loads OTRA3 as R1 and R7 load OTRA1. At ss_1v62_m40, where the output stage
-idles lowest, Q is still 1.41, and the notch, which needs the band-pass path
-exact, is 18.3 dB. The attempts are kept in doc/design_notes.rst.
+The figure of every row at each corner is given in the following table,
+written by scripts/results_table.py from the run's values. Where a row has
+more than one figure at a corner, the one nearest its limit is shown. The
+mismatch row is run at ss, 1.62 V and 27 C, and is printed under
+ss_1v62_m40, the corner whose process and supply it shares.
+
+=================== ========== =========== ========== =========== ==========
+Row                 tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85
+=================== ========== =========== ========== =========== ==========
+f0_reach_low        0.4981     0.3274      0.351      0.6891      0.6415
+f0_reach_high       2.247      1.432       1.529      3.142       2.861
+f0_mismatch         -          76.27       -          -           -
+thd_1v62            -51.12     -38.94      -47.29     -48.75      -47.56
+thd_1v80_stretch    -51.44     -           -          -           -
+noise_stretch       1798       -           -          -           -
+q_bp                0.9514     1.125       0.9614     0.9627      0.9582
+q_sweep_f0          0.4002     -           -          -           -
+notch_depth         18.26      -           -          -           -
+supply_current      1.273      -           -          -           -
+main_f0_typical     1.044      -           -          -           -
+main_rejection      32.27      31.08       34.27      29.84       30.44
+otra_phase_margin   54.96      60.78       51.21      61.35       52.27
+buffer_phase_margin 73.85      75.59       78.77      68.59       70
+bias_start          10         6.798       9.021      10.74       14.51
+model_f0            0.1399     1.177       0.5898     1.201       1.67
+logic_bench         0          -           -          -           -
+logic_reset         0          -           -          -           -
+logic_routed        0          -           -          -           -
+logic_slack         0.3415     -           -          -           -
+ringdown_q_min      4.053      4.062       4.052      4.605       4.838
+ringdown_q_max      4.44       6.494       6.485      6.187       6.49
+vcm_notch_ripple    1.167      2.908       1.496      0.8932      1.679
+=================== ========== =========== ========== =========== ==========
+
+At typical the low-pass f0 is 0.498, 1.046 and 2.25 MHz at codes 0, 16 and
+31 (bench lp_ac), and the band-pass Q at code 7 is 0.951 (bench bp_q).
+
+The rows that are missed are listed in the following table with their best
+figure and their cause. The attempts made on each are kept in
+doc/design_notes.rst, and each row stands in signoff/pending.
+
+============= ===================== ==========================================================
+Row           Best figure           Cause
+============= ===================== ==========================================================
+thd_1v62      -38.9 dBc at          Crossover in the class-AB output stage of the OTRAs,
+              ss_1v62_m40           which idles at 20.7 uA there against 37.3 uA at typical.
+                                    Doubling it gave -46.4 dBc on the schematic core but
+                                    1.40 mA of supply at typical (section 2.8 of the notes).
+notch_depth   18.3 dB               The lead resistor in series with C2 and the balance pair
+                                    R9 shift the band-pass path in gain and phase at f0,
+                                    which the notch needs exact (section 2.4).
+f0_mismatch   76.3% in one sample,  The operating point of a sample is not unique (the
+              6 of 40 over 10%      whole-circuit operating point needs ngspice's transient
+                                    fallback), and large DC offsets from the OTRA input
+                                    branches over the pair conductance are suspected.
+noise_stretch 1798 uVrms            The boosters of the regulated OTRA inputs and their loads
+              (stretch)             make 83% of one OTRA's output noise (bench otra at
+                                    tt_1v80_27).
+============= ===================== ==========================================================
 
 6 Curves
 ========
@@ -220,6 +273,19 @@ tt_1v80_27 on the extracted core, from the same run).
 
 .. image:: bp_q_codes.png
 
+The notch response at the middle codes is shown below (bench notch at
+tt_1v80_27 on the extracted core, from the same run). Its depth of 18.3 dB
+misses the specification, as section 5 gives.
+
+.. image:: notch_response.png
+
+The spectrum of the low-pass output for 200 mVpp at 100 kHz is shown below
+(bench thd at tt_1v80_27 on the extracted core, from the same run, the first
+nine harmonics of the last four periods). THD is -51.4 dBc there, and HD2
+leads.
+
+.. image:: thd_spectrum.png
+
 7 Blocks
 ========
 
@@ -233,8 +299,9 @@ Block         Function                                              Current
 tolvan_otra   regulated common-gate inputs, boosted cascode mirror, 314 uA
               class-AB output, gain node G brought out (three)
 tolvan_pair   MOS-C half unit, nfet_01v8_lvt W=4.2 L=6 a device     none
-tolvan_core   three OTRAs, 26 half units (6 switched by Q[3]), C1 = C2 = 20 units of     see OTRA
-              0.2 pF, Cc, Cp, 5 kOhm lead in series with C2
+tolvan_core   three OTRAs, 26 half units (6 switched by Q[3]),      see OTRA
+              C1 = C2 = 20 units of 0.2 pF, Cc, Cp, 5 kOhm lead
+              in series with C2
 tolvan_modesw transmission gates to the gate lines, to VB (parked)  none
               or to VSS
 tolvan_dac_f0 32-tap res_high_po string on VB, fed by IDAC          10.8 uA
@@ -271,6 +338,18 @@ of section 3, and the drawn core alone by ``signoff run
 signoff/tolvan_core.toml``. Only the last line SIGNOFF PASS is a sign-off. Figures
 not yet met, and parts not yet built, are listed in signoff/pending, which
 CI prints after every run.
+
+The logic is checked by two Icarus testbenches and the flow. Bench ctrl_sim
+applies all 8192 combinations of EN, MODE, F0 and Q and compares every
+output with a reference model of the decode, and bench ctrl_reset starts
+from unknown inputs with EN low and raises EN after the codes are set, and
+counts every unknown output. Both run on the RTL, on the netlist that Yosys
+maps in the run folder, and on the SPICE netlist that the analog benches
+simulate, read back as kit cells. Three planted faults are caught in CI: the
+start-up pull-up of the bias left off (row bias_start), MODE 3 decoded as
+band-pass (row logic_bench) and the balance pair R9 with one gate on VAF
+instead of VB (row model_f0, 24.4 to 26.0% at the five corners in the CI
+run).
 
 Runs too long for CI are kept as make targets, with configurations in
 records/. They are listed in the following table with their last results.
@@ -334,18 +413,17 @@ The OTRA decks take each OTRA's devices and inner parasitic capacitors from
 the extracted core, so the fit follows the drawn circuit. The bench then
 runs the model and the whole transistor circuit through the same low-pass
 AC sweep at F0 = 16 and Q = 8 and fits both with scripts/fit.py, and row
-model_f0 holds the two f0 within 3%. The runs of ``signoff sim
-signoff/tolvan.toml model`` at each corner on the extracted core gave the
-figures in the following table (about 90 s a corner).
+model_f0 holds the two f0 within 3%. The CI run of section 5 gave the
+figures in the following table (bench model, about 130 to 180 s a corner).
 
 ============ ========== =============== ========= ========= ============
 Corner       Model f0   Transistor f0   Error     Model Q   Transistor Q
 ============ ========== =============== ========= ========= ============
-tt_1v80_27   1.039 MHz  1.026 MHz       1.23%     1.12      1.14
-ss_1v62_m40  0.670 MHz  0.653 MHz       2.71%     1.40      1.37
-ss_1v62_85   0.723 MHz  0.719 MHz       0.47%     1.13      1.15
-ff_1v98_m40  1.460 MHz  1.426 MHz       2.38%     1.15      1.17
-ff_1v98_85   1.301 MHz  1.303 MHz       0.15%     1.11      1.17
+tt_1v80_27   1.038 MHz  1.037 MHz       0.14%     1.12      1.11
+ss_1v62_m40  0.690 MHz  0.682 MHz       1.18%     1.30      1.23
+ss_1v62_85   0.721 MHz  0.725 MHz       0.59%     1.13      1.12
+ff_1v98_m40  1.470 MHz  1.453 MHz       1.20%     1.13      1.11
+ff_1v98_85   1.303 MHz  1.325 MHz       1.67%     1.11      1.12
 ============ ========== =============== ========= ========= ============
 
 Without zn and zp the model runs 11% high at ss_1v62_m40, where zn is about

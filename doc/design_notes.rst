@@ -603,3 +603,31 @@ f0_mismatch       75.7%        sample 12     76.3%        sample 12
 ================= ============ ============= ============ =================
 
 The attempts on Q in section 2.4 were judged with the old fit.
+
+2.10 Behavioural model
+----------------------
+
+The first model took R0 and w0 from bench otra and missed the transistors
+by far more than 3%. The misses and their fixes, in the order met, are
+listed in the following table (bench model at tt_1v80_27 unless named).
+
+================================================ ===========================================
+Model as fitted                                  Result and fix
+================================================ ===========================================
+OTRAs from bench otra, pairs as k (VA - VB) only  11.9% high. Bench otra loads the OTRA with
+                                                  5 kOhm, while the pairs' common-mode load
+                                                  is about 1.4 kOhm in the filter. Each OTRA
+                                                  is now measured in its place, and each pair
+                                                  carries gcm, the conductance of a device
+                                                  whose gate is on VB, with a mirror pole on P.
+as above                                          5.7% high. The OTRA decks now take each
+                                                  OTRA's devices and inner capacitors from
+                                                  the extracted core.
+as above, at ss_1v62_m40                          10.7% off. The gain node reaches N through
+                                                  the common-gate device's drain, about
+                                                  550 Ohm there against 90 Ohm at typical,
+                                                  and is now in the model as zn and zp.
+================================================ ===========================================
+
+With these the model was within 2.71% at every corner with the old fit of
+section 2.9, and within 1.67% in the CI run with the present fit.

@@ -1,6 +1,6 @@
 # Tolvan
 
-Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and all-pass) for the receive front end of a power-line modem, in SKY130 at 1.62 to 1.98 V and -40 to 85 C. It is a Fleischer-Tow filter of three OTRAs whose resistors are MOS-C pairs of nfet_01v8_lvt devices in triode. The pair gates are driven from resistor-string DACs, so f0 is tuned from 0.48 to 2.09 MHz at typical by a 5-bit code and Q from 0.5 to 5 by a 4-bit code, independently. Every block is a hand-written SPICE netlist of kit devices, the control logic is synthesised onto sky130_fd_sc_hd, and the filter core (three OTRAs, the pairs and the capacitors) is drawn by layout/core.py, so the whole-circuit benches simulate its Magic extraction. The datasheet is doc/datasheet.rst.
+Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and all-pass) for the receive front end of a power-line modem, in SKY130 at 1.62 to 1.98 V and -40 to 85 C. It is a Fleischer-Tow filter of three OTRAs whose resistors are MOS-C pairs of nfet_01v8_lvt devices in triode. The pair gates are driven from resistor-string DACs, so f0 is tuned from 0.50 to 2.25 MHz at typical by a 5-bit code and Q from 0.5 to 5 by a 4-bit code, independently. Every block is a hand-written SPICE netlist of kit devices, the control logic is synthesised onto sky130_fd_sc_hd, and the filter core (three OTRAs, the pairs and the capacitors) is drawn by layout/core.py, so the whole-circuit benches simulate its Magic extraction. The datasheet is doc/datasheet.rst.
 
 ```
                  +------------------------------------------------+
@@ -20,18 +20,18 @@ Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/tolvan.toml` in the CI run on a clean clone of 2026-12-24 (`.ci/run`, 27 minutes on eight cores, and 31 minutes in a second clean-clone run of the same commit's design with the same figures, where bench loops took 297 to 1043 s a corner, SIGNOFF OPEN for signoff/tolvan.toml and SIGNOFF PASS for signoff/tolvan_core.toml) at the five corners (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85). The whole-circuit benches simulate the Magic extraction of the drawn core, with the other blocks as schematics with estimated wire loads. The loops bench probes the core's schematic, because its probes sit on OTRA instances that the flat extraction does not have. The worst corner is named, and the last three rows are the project's own.
+Every figure below was made by `signoff run signoff/tolvan.toml` in the CI run on a clean clone of commit d407ab1 on 2026-12-24 (`.ci/run`, 42 minutes on eight cores, exit 0, SIGNOFF OPEN for signoff/tolvan.toml with only rows listed in signoff/pending open, and SIGNOFF PASS for signoff/tolvan_core.toml) at the five corners (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85). The whole-circuit benches simulate the Magic extraction of the drawn core, with the other blocks as schematics with estimated wire loads. The loops bench probes the core's schematic, because its probes sit on OTRA instances that the flat extraction does not have. Row model_f0 compares the Verilog-A model with that circuit, and the logic rows judge the RTL, the Yosys netlist and the routed block. f0 and Q are the poles of a second-order fit with a numerator of its own (doc/design_notes.rst section 2.9). The worst corner is named, and the last three rows are the project's own.
 
 | Row | Bench | Limit | Worst figure | At | Status |
 |---|---|---|---|---|---|
-| main_f0_typical | lp_tran | 0.9 to 1.1 MHz | 1.014 MHz | tt_1v80_27 | met |
+| main_f0_typical | lp_tran | 0.9 to 1.1 MHz | 1.044 MHz | tt_1v80_27 | met |
 | main_rejection | lp_tran | 20 dB or more | 29.8 dB | ff_1v98_m40 | met |
-| f0_reach_low | lp_ac | 0.8 MHz or less | 0.659 MHz | ff_1v98_m40 | met |
-| f0_reach_high | lp_ac | 1.25 MHz or more | 1.259 MHz | ss_1v62_m40 | met |
-| f0_mismatch | mismatch, 40 samples | 10% or less | 75.7% (6 of 40 over 10%) | ss, 1.62 V, 27 C | missed |
+| f0_reach_low | lp_ac | 0.8 MHz or less | 0.689 MHz | ff_1v98_m40 | met |
+| f0_reach_high | lp_ac | 1.25 MHz or more | 1.432 MHz | ss_1v62_m40 | met |
+| f0_mismatch | mismatch, 40 samples | 10% or less | 76.3% (6 of 40 over 10%) | ss, 1.62 V, 27 C | missed |
 | thd_1v62 | thd | -40 dBc or less | -38.9 dBc | ss_1v62_m40 at 1.62 V | missed |
-| q_bp | bp_q | 0.85 to 1.15 | 1.41 (1.085 at tt) | ss_1v62_m40 | missed |
-| q_sweep_f0 | q_sweep | 3% or less | 9.10% | tt_1v80_27 | missed |
+| q_bp | bp_q | 0.85 to 1.15 | 1.125 (0.951 at tt) | ss_1v62_m40 | met |
+| q_sweep_f0 | q_sweep | 3% or less | 0.40% | tt_1v80_27 | met |
 | notch_depth | notch | 30 dB or more | 18.3 dB | tt_1v80_27 | missed |
 | supply_current | supply | 1.3 mA or less | 1.273 mA | tt_1v80_27 | met |
 | otra_phase_margin | loops | 45 deg or more | 51.2 deg | ss_1v62_85 | met |
@@ -39,13 +39,16 @@ Every figure below was made by `signoff run signoff/tolvan.toml` in the CI run o
 | bias_start | startup | 2 uA or more | 6.80 uA | ss_1v62_m40 | met |
 | thd_1v80_stretch | thd | -50 dBc or less (stretch) | -51.4 dBc | tt_1v80_27 | met |
 | noise_stretch | noise | 250 uVrms or less (stretch) | 1798 uVrms | tt_1v80_27 | missed |
-| model_f0 | model | 3% or less | none | | model not built |
-| logic_bench, logic_reset, logic_routed, logic_slack | ctrl_sim, ctrl_reset, ctrl_flow | 0 failures, 0 unknowns, 0 violations, slack 0 ns or more | none | | not built |
+| model_f0 | model | 3% or less | 1.67% | ff_1v98_85 | met |
+| logic_bench | ctrl_sim | 0 failures | 0 of 8192 vectors in each of three views | | met |
+| logic_reset | ctrl_reset | 0 unknown outputs | 0 | | met |
+| logic_routed | ctrl_flow | 0 violations | 0 | | met |
+| logic_slack | ctrl_flow | 0 ns or more | 0.34 ns (hold, fast) | | met |
 | ringdown_q_min | ringdown | 3.5 or more | 4.05 | ss_1v62_85 | met |
 | ringdown_q_max | ringdown | 6.5 or less | 6.49 | ss_1v62_m40 | met |
 | vcm_notch_ripple | vcm_notch | 5 mVpp or less | 2.91 mVpp | ss_1v62_m40 | met |
 
-The drawn core alone is judged by `signoff run signoff/tolvan_core.toml`: zero DRC errors in KLayout and Magic, an LVS match in Netgen, the planted layout fault caught by LVS, and its own row core_lp_f0 (low-pass f0 of the core with fixed gate lines, 0.40 to 2.4 MHz) at tt_1v80_27, ss_1v62_m40 and ff_1v98_m40. Every whole-circuit operating point still needs ngspice's transient fallback at some corners, which the signoff run notes and signoff/pending lists.
+The drawn core alone is judged by `signoff run signoff/tolvan_core.toml`: zero DRC errors in KLayout and Magic, an LVS match in Netgen, the planted layout fault caught by LVS, and its own row core_lp_f0 (low-pass f0 of the core with fixed gate lines, 0.40 to 2.4 MHz) at tt_1v80_27, ss_1v62_m40 and ff_1v98_m40. The three planted faults of signoff/tolvan.toml are caught: the start-up pull-up left off (bias_start), the notch decoded as band-pass in tolvan_ctrl (logic_bench), and the balance pair's gate on VAF (model_f0). Every whole-circuit operating point still needs ngspice's transient fallback at some corners, which the signoff run notes and signoff/pending lists.
 
 Every missed row stands in signoff/pending with its reason, as do the parts not built yet.
 
@@ -80,20 +83,24 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ## Bench run times
 
-The wall time of one run of each bench in the CI run above is given in the following table, taken from the run folders' timestamps while eight runs shared the machine's eight cores. Most of each whole-circuit run is the operating point, found by ngspice's transient fallback.
+The wall time of one run of each bench in the CI run above is given in the following table, taken from the run folders' timestamps while eight runs shared the machine's eight cores. Most of each whole-circuit run is the operating point, found by ngspice's transient fallback. The spec stage took 2270 s of the 42 minutes, and the three faults 181 s.
 
 | Bench | tt_1v80_27 | ss_1v62_m40 |
 |---|---|---|
-| lp_ac | 110 s | 113 s |
-| lp_tran | 160 s | 176 s |
-| thd | 104 s | 110 s |
-| bp_q | 174 s | 180 s |
-| ringdown | 304 s | 316 s |
-| loops | 642 s | 717 s |
-| startup | 1 s | 1 s |
-| vcm_notch | 144 s | 141 s |
-| mismatch, one sample | | 49 s |
-| q_sweep | 496 s | |
-| notch | 49 s | |
-| supply | 37 s | |
-| noise | 43 s | |
+| lp_ac | 134 s | 191 s |
+| lp_tran | 241 s | 262 s |
+| thd | 176 s | 208 s (at 1.62 V) |
+| bp_q | 272 s | 252 s |
+| ringdown | 433 s | 439 s |
+| loops | 925 s | 991 s |
+| startup | 2 s | 3 s |
+| vcm_notch | 165 s | 184 s |
+| model | 128 s | 182 s |
+| mismatch, one sample | | 79 s |
+| q_sweep | 723 s | |
+| notch | 73 s | |
+| supply | 64 s | |
+| noise | 74 s | |
+| ctrl_flow | 79 s | |
+
+ctrl_sim and ctrl_reset take a few seconds each.
