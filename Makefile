@@ -10,7 +10,7 @@ KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build ctrl layout dacs test check typical corners plots modes ringdown-low model-maps clean
+.PHONY: all build ctrl layout dacs test check typical corners plots modes ringdown-low model-maps model-thd clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at typical
@@ -135,6 +135,15 @@ MAPS_RUN = build/model_maps
 model-maps: build
 	-$(SIGNOFF) sim signoff/tolvan.toml model --corner tt_1v80_27 -j 1 --out $(MAPS_RUN)
 	$(PYTHON) scripts/model_maps.py $(MAPS_RUN)/spec/model/tt_1v80_27 --out records/model_maps.toml
+
+# Long spectrum of the model at 100 kHz, with the pairs' terms from bench
+# pair_hd2 at the same corner
+THD_RUN = build/model_thd
+
+model-thd: build
+	-$(SIGNOFF) sim signoff/tolvan.toml model pair_hd2 --corner tt_1v80_27 -j 2 --out $(THD_RUN)
+	$(PYTHON) scripts/model_thd.py $(THD_RUN)/spec/model/tt_1v80_27 $(THD_RUN)/spec/pair_hd2/tt_1v80_27 \
+	    --out records/model_thd.toml
 
 clean:
 	rm -rf build

@@ -25,9 +25,11 @@
 
 // MOS-C pair of a number of half units, in the port order of tolvan_pair
 // (D P N). Device A runs from D into N with gcm + k (VA - VB), device B from
-// D into P with gcm, the conductance of a device whose gate is on VB.
+// D into P with gcm, the conductance of a device whose gate is on VB. The
+// difference current bends as 1 + g2 v + g3 v^2 with the drain voltage v.
 `define PAIR(d, p, n, units, dva) \
-    I(d, n) <+ (units) * (gcm + k * (dva)) * V(d, n); \
+    I(d, n) <+ (units) * ((gcm + k * (dva)) * V(d, n) \
+               + k * (dva) * (g2 * V(d, n) * V(d, n) + g3 * V(d, n) * V(d, n) * V(d, n))); \
     I(d, p) <+ (units) * gcm * V(d, p);
 
 module tolvan(IN, OUT, VCM, EN, MODE_2, MODE_1, MODE_0, F0_4, F0_3, F0_2, F0_1, F0_0,
@@ -68,6 +70,8 @@ module tolvan(IN, OUT, VCM, EN, MODE_2, MODE_1, MODE_0, F0_4, F0_3, F0_2, F0_1, 
     parameter real cp        = 2.16e-13 from [0:inf);
     parameter real rlead     = 4.88e3   from (0:inf);    // in series with C2 (Ohm)
     parameter real vcm_ratio = 0.309    from (0:1);      // VCM over VDD
+    parameter real g2        = 0        from (-inf:inf); // pair second-order term (1/V), zero for AC
+    parameter real g3        = 0        from (-inf:inf); // pair third-order term (1/V^2), zero for AC
 
     // -------------------------------------------------------------------------
     // DAC tap tables
