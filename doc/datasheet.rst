@@ -364,8 +364,11 @@ Target                 Run                                            Result
                        mismatch samples at ss_1v62_m40 and            ss_1v62_m40, 6 latch and 3
                        ff_1v98_m40                                    oscillate at ff_1v98_m40
 ``make model-maps``    the model over every mode, F0 code and Q code  f0 0.49 to 2.09 MHz at Q code 8,
-                       with the parameters of bench model at          Q 0.49 to 3.77 at F0 = 16, in
+                       with the parameters of bench model at          Q 0.49 to 3.78 at F0 = 16, in
                        tt_1v80_27                                     every mode
+``make model-thd``     the model with the pairs' terms from bench     THD -57.3 dBc, harmonics from the
+                       pair_hd2, 200 mVpp at 100 kHz, 64 periods      sixth at -130 dBc and below
+                       (tt_1v80_27)
 ====================== ============================================== ================================
 
 10 Behavioural model
@@ -432,4 +435,15 @@ codes, so the load that the pairs put on each OTRA output, which moves the
 Miller capacitance, is that of F0 = 16 at every code. ``make model-maps``
 runs the model with the typical parameters over every mode, F0 code and Q
 code and writes f0 and Q of its two slowest poles to records/model_maps.toml.
-The model carries no distortion term.
+
+The pairs' distortion can be added as g2 and g3, the second- and
+third-order terms of each pair's difference current in its drain voltage,
+which are zero unless given and leave every AC figure alone. ``make
+model-thd`` takes them from bench pair_hd2 at tt_1v80_27 (one pair between
+ideal virtual grounds, 200 mVpp, margin 0.20 V, HD2 -59.8 and HD3 -45.0 dB)
+and runs the model in low-pass mode at the middle codes with 200 mVpp at
+100 kHz for 64 periods. The record (records/model_thd.toml) gives a THD of
+-57.3 dBc, nearly all HD3, with harmonics from the sixth down at -130 dBc
+and below. The transistor bench thd gives -51.4 dBc at the same corner, so
+about 6 dB of the distortion comes from the OTRAs, whose output stage the
+model holds linear.
