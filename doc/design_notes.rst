@@ -407,6 +407,20 @@ the notch together needs an OTRA whose Miller capacitance referred to the
 input is small against C at every corner, which means an output stage with a
 gain well above one at cold within the supply row.
 
+**Input pair trim for the notch, not kept.** At the notch minimum of the
+extracted core (bench notch, tt_1v80_27) the response is 0.117 at -9.5
+degrees against 0.96 in the pass band, so the residual is nearly real, as a
+gain error in the band-pass term of the numerator gives. R4A was changed on
+the schematic core with bench notch at tt_1v80_27, which gave 17.4 dB as
+drawn, 8.6 dB with one half unit less (-25%), 20.4 dB with one more (+25%)
+and 31.7 dB with a pair of half the unit width added (+12.5%). Solving the
+three for a real residual gives the same optimum near +14%. It was not
+kept, because R4A also forms the band-pass, high-pass and all-pass
+responses, whose runs were not repeated, and a pair of half width does not
+fit the one-size pair array of the layout. A notch-only trim pair of one
+unit against R4A doubled, switched by its own line from tolvan_modesw and a
+notch decode in tolvan_ctrl, is the change left to build.
+
 2.5 Q string split
 ------------------
 
