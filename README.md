@@ -20,7 +20,7 @@ Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/tolvan.toml` in the CI run on a clean clone of commit d407ab1 on 2026-12-24 (`.ci/run`, 42 minutes on eight cores, exit 0, SIGNOFF OPEN for signoff/tolvan.toml with only rows listed in signoff/pending open, and SIGNOFF PASS for signoff/tolvan_core.toml) at the five corners (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85). The whole-circuit benches simulate the Magic extraction of the drawn core, with the other blocks as schematics with estimated wire loads. The loops bench probes the core's schematic, because its probes sit on OTRA instances that the flat extraction does not have. Row model_f0 compares the Verilog-A model with that circuit, and the logic rows judge the RTL, the Yosys netlist and the routed block. f0 and Q are the poles of a second-order fit with a numerator of its own (doc/design_notes.rst section 2.9). The worst corner is named, and the last three rows are the project's own.
+Every figure below was made by `signoff run signoff/tolvan.toml` in the CI run on a clean clone of commit d407ab1 on 2026-12-24 (`.ci/run`, 42 minutes on eight cores, exit 0, and the same figures in 38 minutes from a clean clone of 701369d, SIGNOFF OPEN for signoff/tolvan.toml with only rows listed in signoff/pending open, and SIGNOFF PASS for signoff/tolvan_core.toml) at the five corners (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85). The whole-circuit benches simulate the Magic extraction of the drawn core, with the other blocks as schematics with estimated wire loads. The loops bench probes the core's schematic, because its probes sit on OTRA instances that the flat extraction does not have. Row model_f0 compares the Verilog-A model with that circuit, and the logic rows judge the RTL, the Yosys netlist and the routed block. f0 and Q are the poles of a second-order fit with a numerator of its own (doc/design_notes.rst section 2.9). The worst corner is named, and the last three rows are the project's own.
 
 | Row | Bench | Limit | Worst figure | At | Status |
 |---|---|---|---|---|---|
