@@ -10,7 +10,7 @@ KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build ctrl layout dacs test check typical corners plots modes ringdown-low model-maps model-thd clean
+.PHONY: all build ctrl layout dacs test check typical corners plots modes ringdown-low powerup model-maps model-thd clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at typical
@@ -127,6 +127,16 @@ modes: build
 ringdown-low: build
 	$(SIGNOFF) sim records/ringdown_low.toml ringdown_low --corner ss_1v62_m40,ff_1v98_m40 \
 	    --out build/ringdown_low
+
+# Supply ramp of 10 us, band-pass at F0 = 0 and Q code 15: every corner
+# without mismatch, then 40 samples at the two cold corners
+ALL_CORNERS = tt_1v80_27,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,ff_1v98_85
+
+powerup: build
+	-$(SIGNOFF) sim records/powerup.toml powerup --corner $(ALL_CORNERS) --samples 0 \
+	    --out build/powerup_corners
+	$(SIGNOFF) sim records/powerup.toml powerup --corner ss_1v62_m40,ff_1v98_m40 --samples 40 \
+	    --out build/powerup_mismatch
 
 # Model f0 and Q over every code and mode at typical, with the parameters
 # that the model bench fits there
