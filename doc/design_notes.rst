@@ -645,3 +645,91 @@ as above, at ss_1v62_m40                          10.7% off. The gain node reach
 
 With these the model was within 2.71% at every corner with the old fit of
 section 2.9, and within 1.67% in the CI run with the present fit.
+
+3 Revision after the drawn core
+===============================
+
+The third revision rebuilds the f0 reference, lowers the OTRA input errors
+and adds the notch and all-pass correction pairs. The notes below keep what
+was tried in that work, with the figure each attempt gave and the run that
+gave it.
+
+3.5 Operating point
+-------------------
+
+**Where Newton's method is defeated.** Study decks at tt_1v80_27 on the
+extracted core ran a bare operating point of the whole circuit, low-pass at
+the middle codes and band-pass at F0 = 0 and Q code 15. In both, dynamic
+gmin stepping reached 1e-12 S and failed at its last step, true gmin
+stepping folded at 5.39e-8 S, and source stepping folded at 27.7% of the
+supplies, so ngspice fell back to its transient operating point. At
+5.4e-8 S the solution on the gmin path was compared with the final one.
+The Q string and its tree sit at 0.64 V instead of 1.40 V, VAQ is 0.66 V
+against a VB near 1.34 V, so R1 is strongly negative, and the three OTRA
+gate nodes G1 to G3 sit at 1.55 to 1.70 V instead of 0.515 V. The gmin
+path therefore follows a latched state of the filter, which folds away as
+gmin falls, and the state at gmin = 0 is not connected to it. The band-pass
+case shows the cost: its transient operating point has OUT 256 mV from VCM,
+while a 10 us supply ramp of the same circuit settles within 0.1 mV
+(study run of bench powerup at tt_1v80_27).
+
+**Attempt 1, ideal gate-line buffers.** With the three buffers replaced by
+ideal followers, all three methods still failed, so the buffers are not the
+cause. The transient operating point then lands on the right state (OUT
+1.9 mV from VCM).
+
+**Attempt 2, a Q string of one eighth the resistance.** The string's
+res_high_po_0p69 units were widened to res_high_po_5p73 (about 28 kOhm in
+all, 15 uA at the top code from the VAF buffer). Gmin and source stepping
+still failed at tt_1v80_27, low-pass at the middle codes. The latched branch
+only moves to a larger gmin, where the OTRAs still have gain. The string was
+left as it was.
+
+**Nodesets.** Nodesets on VB, VAF, VAQ, the taps and the three outputs did not
+change the sequence either.
+
+The cause is a property of the filter, which latches whenever a pair is
+negative, and of the strings, which are the highest impedances in the
+circuit. The row stays open (operating_point in signoff/pending).
+
+3.6 Power-up
+------------
+
+Bench powerup ramps the supply and the pins from 0 to VDD in 10 us with the
+filter in band-pass at F0 = 0 and Q code 15 and runs to 60 us. At
+tt_1v80_27 without mismatch (study run of the same deck) OUT settles 0.07 mV
+from VCM with a tail of 2.6 uVpp, but VAF - VB falls to -184 mV and
+VAQ - VB to -199 mV near 8 us, where VDD passes 1.35 to 1.44 V. There VBREF
+and VB are already up while TAPF and TAPQ lag 0.1 to 0.4 V behind, because
+the transmission-gate trees barely conduct at that supply, and the filter
+latches from 8.5 to about 15 us before it recovers. The lines are therefore
+not in order during the ramp, and no hold on the integrators is built yet.
+
+3.7 Low-pass floor above 10 MHz
+-------------------------------
+
+Bench lp_ac prints the highest low-pass gain from 10 to 100 MHz at the
+middle codes, and at that frequency the gate-line differences VAF - VB and
+VAQ - VB, V(VCM) and OUT against ground, each referred to the input. The
+following table gives the runs at tt_1v80_27.
+
+============================== ======== ======== ======== ======== ========
+Run, tt_1v80_27                Floor    VAF - VB VAQ - VB V(VCM)   OUT
+============================== ======== ======== ======== ======== ========
+Schematic core                 -29.4 dB -35.8 dB -34.9 dB -30.7 dB -45.8 dB
+Schematic core, 3.2 pF bypass  -30.0 dB -43.8 dB -45.4 dB -30.7 dB -50.5 dB
+Extracted core                 -28.0 dB -37.1 dB -32.8 dB -29.4 dB
+============================== ======== ======== ======== ======== ========
+
+The peak lies at 94.4 MHz in every run. The bypass was two MIM capacitors
+of 3.2 pF from VAF and from VAQ to VB at the top level. It took the line
+differences down by 8 to 11 dB and moved the floor by 0.6 dB only, while
+V(VCM) stayed at -30.7 dB. The gate lines do not carry the floor. V(VCM) moves
+with the input at about the floor's level, and OUT against ground is 15 to
+20 dB lower, so the floor of OUT referred to VCM is the movement of VCM
+itself. The source returns to VCM in this bench, and above the VCM buffer's
+bandwidth its output impedance (the damper of about 200 Ohm and the
+buffer's rising output impedance) carries the input's current. The
+bypass was not kept. A lower floor needs VCM held at high frequency (a
+decoupling capacitor on VCM or a source that returns to a quiet reference),
+which is not part of this revision.
