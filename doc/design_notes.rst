@@ -685,12 +685,25 @@ still failed at tt_1v80_27, low-pass at the middle codes. The latched branch
 only moves to a larger gmin, where the OTRAs still have gain. The string was
 left as it was.
 
+**Attempt 3, VB behind a large resistor.** The VB buffer's input was fed
+from VBREF through 2 MOhm and then 20 MOhm, so that under gmin VB sags with
+the strings and the lines stay in order. Both failed the same way at
+tt_1v80_27, low-pass at the middle codes, and with 20 MOhm the transient
+operating point left OUT 67 mV from VCM, because VB had not settled.
+
 **Nodesets.** Nodesets on VB, VAF, VAQ, the taps and the three outputs did not
 change the sequence either.
 
-The cause is a property of the filter, which latches whenever a pair is
-negative, and of the strings, which are the highest impedances in the
-circuit. The row stays open (operating_point in signoff/pending).
+The state on the gmin path is a common-mode latch. At 5.4e-8 S OUT, BPO and
+LPO all sit within 30 mV of VSS, the OTRA gate nodes are high, and VCG
+reads 0.65 V against 0.44 V. The 10 us ramp of section 3.6 passes through
+the same state from 8.0 to 9.0 us. Under this latch every pair, pulled to
+VSS at the output end, draws common-mode current out of both inputs of the
+next OTRA, beyond what its sinks carry.
+
+The gmin path reaches this latch because the strings, the highest
+impedances in the circuit, sag first, and the filter has no state that
+forbids it. The row stays open (operating_point in signoff/pending).
 
 3.6 Power-up
 ------------
