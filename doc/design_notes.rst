@@ -697,9 +697,10 @@ change the sequence either.
 The state on the gmin path is a common-mode latch. At 5.4e-8 S OUT, BPO and
 LPO all sit within 30 mV of VSS, the OTRA gate nodes are high, and VCG
 reads 0.65 V against 0.44 V. The 10 us ramp of section 3.6 passes through
-the same state from 8.0 to 9.0 us. Under this latch every pair, pulled to
-VSS at the output end, draws common-mode current out of both inputs of the
-next OTRA, beyond what its sinks carry.
+the same state from 8.0 to 9.0 us. A likely mechanism, not yet shown by a
+run, is that every pair with its output end near VSS draws common-mode
+current out of both inputs of the next OTRA, beyond what its sinks carry,
+so the input stage no longer rejects it.
 
 The gmin path reaches this latch because the strings, the highest
 impedances in the circuit, sag first, and the filter has no state that
