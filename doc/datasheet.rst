@@ -261,10 +261,18 @@ noise_stretch 1798 uVrms            The boosters of the regulated OTRA inputs an
 
 The low-pass response at the lowest, middle and highest f0 codes is shown
 below (bench lp_ac at tt_1v80_27 on the extracted core, run by ``make plots``
-with ``signoff sim``). Above about 10 MHz the response rises to a floor
-near -30 dB. In the first cut that floor was VCM moving with the input
-current that returns through it, and it has not been traced again on the
-revised core. The PNG files are written by scripts/plots.py.
+with ``signoff sim``). Above about 10 MHz the response rises to a floor.
+Bench lp_ac prints it as row stopband_floor, the highest gain from 10 to
+100 MHz at the middle codes, which is -28.0 dB at 94.4 MHz at tt_1v80_27 on
+the extracted core (``signoff sim`` of lp_ac on f2f3540). At that frequency
+V(VCM) moves at -29.5 dB of the input, while VAF - VB and VAQ - VB are at
+-37.1 and -32.8 dB and OUT against ground at -43.9 dB. The floor is VCM
+itself, which carries the source's return current above the VCM buffer's
+bandwidth, so OUT referred to VCM shows the movement of VCM. On the
+schematic core, 3.2 pF of MIM from VAF and VAQ to VB moved the floor by
+0.6 dB only, so the gate lines are not bypassed (design notes, section
+3.7). A board that needs a lower floor must hold VCM at high frequency.
+The PNG files are written by scripts/plots.py.
 
 .. image:: lp_response.png
 
