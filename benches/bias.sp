@@ -78,7 +78,7 @@ set num_threads=1
 save v(vdd) v(vddb) v(vcm) v(vbref) v(vb) v(vaf) v(idac) v(vcg) i(vddb) i(vidac)
 save i(vn1) i(vp1) i(vn2) i(vp2)
 save @m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xbias.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xbias.xmt1a1.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.x1a.xmb.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vsup   = @vdd[dc]
 let dvec   = vector(3)
@@ -126,7 +126,7 @@ while index < 3
 end
 
 let iref_ua         = 1e6 * @m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
-let itrack_ua       = 1e6 * @m.xbias.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
+let itrack_ua       = 2e6 * @m.xbias.xmt1a1.msky130_fd_pr__nfet_01v8_lvt[id]
 let idac_ua         = 1e6 * ivec[2]
 let idac_per_track  = ivec[1] / (1e-6 * itrack_ua)
 let idac_room_mv    = 1000 * rvec[1]

@@ -40,8 +40,8 @@ Cvcms   vcms    0       10p
 .save v(vcmf) v(vcms) v(vddf) v(vdds)
 .save @m.xbiasf.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
 .save @m.xbiass.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xbiasf.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xbiass.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xbiasf.xmt1a1.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xbiass.xmt1a1.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .tran 100n 260u 0 200n
 
@@ -58,10 +58,17 @@ let ibias_ua = min(ibias_fast_ua, ibias_slow_ua)
 echo "ibias_ua = $&ibias_ua"
 
 * IDAC reference loop
-let tfast = 1e6*@m.xbiasf.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
-let tslow = 1e6*@m.xbiass.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
+let tfast = 2e6*@m.xbiasf.xmt1a1.msky130_fd_pr__nfet_01v8_lvt[id]
+let tslow = 2e6*@m.xbiass.xmt1a1.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran itrack_fast_ua find tfast at=250u
 meas tran itrack_slow_ua find tslow at=250u
+
+* time from the start of the fast ramp to 90 % of the loop current
+let tfinal = tfast[length(tfast) - 1]
+let tlevel = 0.9 * tfinal
+meas tran itrack_t90_s when tfast=tlevel rise=1
+let itrack_start_us = 1e6 * itrack_t90_s
+echo "itrack_start_us = $&itrack_start_us"
 .endc
 
 .end
