@@ -654,6 +654,52 @@ and adds the notch and all-pass correction pairs. The notes below keep what
 was tried in that work, with the figure each attempt gave and the run that
 gave it.
 
+3.1 f0 reference
+----------------
+
+The IDAC reference was a beta multiplier with pfet_01v8_lvt mirrors, and
+over 40 mismatch samples at ss, 1.62 V and 27 C its current spread 4.52%
+(sigma over mean, 7.17 to 8.92 uA) and VAF - VB 4.92% (bench idac). The
+mirrors are now pfet_01v8, 144/12 in two devices a side, and the NMOS pair
+is built from nfet_01v8_lvt 2/20 units in series stacks (one unit against
+four, K = 4) over a res_high_po_1p41 resistor of 4 x 56 um. pfet_01v8 sits
+near weak inversion at ss_1v62_m40 (its threshold is 1.17 V there), so
+only area lowers its error. An NMOS copy of the small device feeds a
+separate pfet_01v8 diode, and four 144/4 devices drive IDAC.
+
+The mirror gates now hold about 60 pF, and the old start-up device between
+the two mirror nodes could hold the loop in a wrong state of 0.01 to 1.5 uA
+while the sizes were chosen. It was replaced by a sink of about 3 x IREF
+from VBN onto the PMOS diode until the NMOS side rises, and the loop reaches
+90% in 1.5 to 3.4 us at every corner (bench startup).
+
+The results over 40 samples at ss, 1.62 V and 27 C (bench idac, signoff
+sim on branch bias before the merge) are an IDAC spread of 0.79% (mean
+8.034 uA, 7.92 to 8.19 uA) and a VAF - VB spread of 1.19% (mean 86.0 mV).
+The gap between the two is the VAF and VB buffers and the string, 0.71 to
+0.76%, against 0.3% in the budget. The table below gives IDAC at code 16 at
+each corner, one run of bench idac each.
+
+============= ============= ============= ============================
+Corner        Before        After         Change
+============= ============= ============= ============================
+tt_1v80_27    10.782 uA     10.659 uA     -1.1%
+ss_1v62_m40   5.632 uA      5.609 uA      -0.4%
+ss_1v62_85    9.775 uA      9.797 uA      +0.2%
+ff_1v98_m40   10.720 uA     10.077 uA     -6.0%
+ff_1v98_85    18.490 uA     18.719 uA     +1.2%
+============= ============= ============= ============================
+
+At ff_1v98_m40 the old lvt mirror ran its two sides 0.4 V apart in drain
+voltage, and its ratio of 1.039 raised IDAC at that corner alone. The new
+mirror does not, so f0 there falls by about 6% (0.648, 1.377 and 2.929 MHz
+at codes 0, 16 and 31, bench lp_ac), in the direction that adds margin to
+f0_reach_low. Resizing the NMOS pair left it 4 to 5% low, and it was left so.
+The output keeps 158.9 mV below VDD at code 31 at ss_1v62_85 (row
+idac_room). Doubling the NMOS copy gave 0.72% but cost 5.4 uA of supply,
+and was not kept. The bias block draws 78.1 uA at typical against 73.2 uA
+before.
+
 3.5 Operating point
 -------------------
 
