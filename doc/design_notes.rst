@@ -756,14 +756,25 @@ forbids it. The row stays open (operating_point in signoff/pending).
 ------------
 
 Bench powerup ramps the supply and the pins from 0 to VDD in 10 us with the
-filter in band-pass at F0 = 0 and Q code 15 and runs to 60 us. At
-tt_1v80_27 without mismatch (study run of the same deck) OUT settles 0.07 mV
-from VCM with a tail of 2.6 uVpp, but VAF - VB falls to -184 mV and
-VAQ - VB to -199 mV near 8 us, where VDD passes 1.35 to 1.44 V. There VBREF
-and VB are already up while TAPF and TAPQ lag 0.1 to 0.4 V behind, because
-the transmission-gate trees barely conduct at that supply, and the filter
-latches from 8.5 to about 15 us before it recovers. The lines are therefore
-not in order during the ramp, and no hold on the integrators is built yet.
+filter in band-pass at F0 = 0 and Q code 15 and runs to 60 us. Study runs
+of the same deck at tt_1v80_27 without mismatch, before and after the f0
+reference of section 3.1 was merged, gave the same sequence. OUT settles
+0.07 mV from VCM with a tail under 5 uVpp, but on the way it passes
+through the common-mode latch of section 3.5.
+
+From 6.0 to 7.5 us (VDD 1.08 to 1.35 V) VB, VAF and VAQ sit together near
+0.76 V while VBREF is already at 1.13 V, because the buffers do not work
+yet, and OUT, BPO and LPO fall to within 0.1 V of VSS as VCM settles at
+0.31 VDD. Near 7.75 us (VDD 1.40 V) the VB buffer comes up first, and
+VAF - VB falls to -189 mV and VAQ - VB to -196 mV, because TAPF and TAPQ
+lag VB by 0.1 to 0.4 V while the transmission-gate trees barely conduct. The
+lines are in order again by 9 us, but all three outputs stay near VSS
+until about 10.5 us and the filter then rings out by about 20 us.
+
+The lines are therefore not in order during the ramp, and the outputs latch
+low before the lines part at all, so a line order alone would not remove
+the latch. No hold is built yet. The 40-sample runs at ss_1v62_m40 and
+ff_1v98_m40 (make powerup) are recorded in section 3.8.
 
 3.7 Low-pass floor above 10 MHz
 -------------------------------
