@@ -74,7 +74,7 @@ Rq0     q0_s    q_0     1k
 
 .control
 save v(vcm) v(out) v(xdut.vaf) v(xdut.vaq) v(xdut.vb)
-tran 10n 60u 0 20n
+tran 20n 60u 0 50n
 let vout = v(out) - v(vcm)
 let vaf_vb = v(xdut.vaf) - v(xdut.vb)
 let vaq_vb = v(xdut.vaq) - v(xdut.vb)
