@@ -771,6 +771,11 @@ lag VB by 0.1 to 0.4 V while the transmission-gate trees barely conduct. The
 lines are in order again by 9 us, but all three outputs stay near VSS
 until about 10.5 us and the filter then rings out by about 20 us.
 
+One attempt at ordering the lines was run. With VB's buffer fed from VBREF
+through 2 MOhm, so that VB lags, VAF - VB still fell to -209 mV near
+7.75 us, because VB follows its buffer as soon as the buffer starts working
+and TAPF lags its tree and buffer, not VBREF. It was not kept.
+
 The lines are therefore not in order during the ramp, and the outputs latch
 low before the lines part at all, so a line order alone would not remove
 the latch. No hold is built yet. The 40-sample runs at ss_1v62_m40 and
