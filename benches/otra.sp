@@ -87,6 +87,8 @@ XCci2   gi      zi    sky130_fd_pr__cap_mim_m3_1  w=10  l=10
 Vlpb    zix     zi    dc 0  ac 0
 Ilpb    0       zix   dc 0  ac 0
 Iint    0       ni    dc 0  ac 0
+Icmpi   0       pi    dc 0  ac 0
+Icmni   0       ni    dc 0  ac 0
 XR1a    zi pi ni vaq vb  0  tolvan_pair
 XR1b    zi pi ni vaq vb  0  tolvan_pair
 XR1c    zi pi ni vaq vb  0  tolvan_pair
@@ -152,7 +154,7 @@ echo "noise_z_uvrms = $&noise_uv"
 echo "noise_booster_share_pct = $&booster_pct"
 echo "noise_pairs_share_pct = $&pairs_pct"
 
-save v(p) v(n) v(z) v(g) v(vcm) v(vb) v(zol) v(zx) v(zix) v(zi) v(gi) v(ni) i(vddo) i(vlpa) i(vlpb) i(vcsen)
+save v(p) v(n) v(z) v(g) v(vcm) v(vb) v(zol) v(zx) v(zix) v(zi) v(gi) v(ni) v(pi) i(vddo) i(vlpa) i(vlpb) i(vcsen)
 
 * levels and branch currents
 op
@@ -213,6 +215,23 @@ meas ac cm_rejection_100khz_db find cmrr at=100k
 meas ac cm_rejection_1mhz_db find cmrr at=1meg
 destroy $cmplot
 alter icmp acmag=0
+
+* Input resonance of the integrator: the common-gate inputs look inductive
+* against the pairs' capacitance. It is held at three times the integrator
+* loop's crossover.
+alter icmpi acmag=1
+alter icmni acmag=1
+ac dec 40 10meg 3g
+let zin_int = abs(v(pi))
+let zin_peak = vecmax(zin_int)
+let zin_slope = deriv(zin_int)
+meas ac f_res when zin_slope=0 fall=1
+let res_mhz = f_res/1e6
+set res_mhz = "$&res_mhz"
+echo "input_resonance_mhz = $&res_mhz"
+echo "input_resonance_ohm = $&zin_peak"
+alter icmpi acmag=0
+alter icmni acmag=0
 
 * transresistance, 1 A into the n input
 alter iol acmag=1
@@ -322,6 +341,8 @@ foreach k 1 2 3 4
     let closed_deg = 180*cph(closed)/pi
     meas ac int_err_deg find closed_deg at=2.4meg
     echo "integrator_phase_error_2p4mhz_deg = $&int_err_deg"
+    let res_ratio = $res_mhz/ugf_mhz
+    echo "input_resonance_ratio = $&res_ratio"
   end
   destroy $vplot
 end

@@ -10,9 +10,11 @@
 
 * Poly sinks of about 4.4 kOhm, 104 uA at ss_1v62_m40. Their current follows
 * VCM / R, which varies far less over the corners than IREF, and their noise
-* is that of a resistor.
-XRp    P     VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=17.7
-XRn    N     VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=17.7
+* is that of a resistor. The 2.85 um body has four times the area of a
+* 1.41 um one, for a sink mismatch of about 0.25 uA (sigma). The current
+* can't fall, because the common-gate gm holds the input resonance.
+XRp    P     VSS   VSS        sky130_fd_pr__res_high_po_2p85 l=37.0
+XRn    N     VSS   VSS        sky130_fd_pr__res_high_po_2p85 l=37.0
 
 * ------------------------------------------------------------------------------
 * Regulated common-gate inputs
@@ -33,11 +35,13 @@ XMl2   gn    VCG   VDD   VDD  sky130_fd_pr__pfet_01v8      w=2    l=2    ad=0.58
 * Current mirror
 * ------------------------------------------------------------------------------
 
-* Mirror and cascode pairs, 16 fingers each with shared drains. The cascodes
+* Mirror and cascode pairs, 16 fingers each with shared drains. L=2 halves
+* the mirror's ratio error against L=1, and longer would bring its pole
+* near the signal band (common-mode rejection 32 dB at 1 MHz). The cascodes
 * are short because L=0.35 lowers the threshold by about 0.1 V, which the
 * booster needs for headroom at ss cold and the mirror output at ff hot.
-XMp1   c1    d1    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=320  l=1    ad=46.4  as=46.4  pd=324.64 ps=324.64
-XMp2   c2    d1    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=320  l=1    ad=46.4  as=46.4  pd=324.64 ps=324.64
+XMp1   c1    d1    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=320  l=2    ad=46.4  as=46.4  pd=324.64 ps=324.64
+XMp2   c2    d1    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=320  l=2    ad=46.4  as=46.4  pd=324.64 ps=324.64
 XMc1   d1    vcp   c1    VDD  sky130_fd_pr__pfet_01v8_lvt  w=448  l=0.35 ad=64.96 as=64.96 pd=452.64 ps=452.64
 XMc2   a     gb    c2    VDD  sky130_fd_pr__pfet_01v8_lvt  w=448  l=0.35 ad=64.96 as=64.96 pd=452.64 ps=452.64
 
