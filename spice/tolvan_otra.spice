@@ -35,13 +35,14 @@ XMl2   gn    VCG   VDD   VDD  sky130_fd_pr__pfet_01v8      w=2    l=2    ad=0.58
 * Current mirror
 * ------------------------------------------------------------------------------
 
-* Mirror and cascode pairs, 16 fingers each with shared drains. L=2 halves
-* the mirror's ratio error against L=1, and longer would bring its pole
-* near the signal band (common-mode rejection 32 dB at 1 MHz). The cascodes
-* are short because L=0.35 lowers the threshold by about 0.1 V, which the
-* booster needs for headroom at ss cold and the mirror output at ff hot.
-XMp1   c1    d1    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=320  l=2    ad=46.4  as=46.4  pd=324.64 ps=324.64
-XMp2   c2    d1    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=320  l=2    ad=46.4  as=46.4  pd=324.64 ps=324.64
+* Mirror and cascode pairs, 16 fingers each with shared drains. L is kept
+* at 1 because at L=2 the mirror pole passes the pairs' even-order
+* common-mode current to the output (HD2 -47.5 dBc at ss_1v62_m40), though
+* it halves the ratio error. The cascodes are short because L=0.35 lowers
+* the threshold by about 0.1 V, which the booster needs for headroom at ss
+* cold and the mirror output at ff hot.
+XMp1   c1    d1    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=320  l=1    ad=46.4  as=46.4  pd=324.64 ps=324.64
+XMp2   c2    d1    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=320  l=1    ad=46.4  as=46.4  pd=324.64 ps=324.64
 XMc1   d1    vcp   c1    VDD  sky130_fd_pr__pfet_01v8_lvt  w=448  l=0.35 ad=64.96 as=64.96 pd=452.64 ps=452.64
 XMc2   a     gb    c2    VDD  sky130_fd_pr__pfet_01v8_lvt  w=448  l=0.35 ad=64.96 as=64.96 pd=452.64 ps=452.64
 
