@@ -111,7 +111,7 @@ let delta_pct = 100*(i(vfb) - $rest)/5e-6
 echo "cm_leakage_pct = $&delta_pct"
 
 * Known answer: a current planted into P alone must read back as +1 uA of
-* error, less the share that the pair load takes from the input.
+* error, within the share that the pair load and the leakage move.
 alter icmn dc = 0
 alter icmp dc = 1e-6
 op
