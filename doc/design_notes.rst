@@ -700,6 +700,72 @@ idac_room). Doubling the NMOS copy gave 0.72% but cost 5.4 uA of supply,
 and was not kept. The bias block draws 78.1 uA at typical against 73.2 uA
 before.
 
+3.2 OTRA input errors
+---------------------
+
+Bench otra_dc loads each OTRA input with four half units from a node at VCM
+(344 to 358 uS a side, about OTRA1's load), ties Z to N through a 1 GH
+inductor and reads the current that holds Z as the DC input current error
+(P - N). It also prints the share of a 5 uA common-mode step that the OTRA
+passes as differential current, and reads back 1 uA planted into P, which
+came back as 0.985 to 1.025 uA in all 40 samples with the right sign. With
+mismatch off the error is -0.070 uA. Over 40 samples at ss_1v62_m40 the
+landed OTRA gave 2.34 uA of error and 0.895% of leakage (sigma), against
+targets of 0.2 uA and 0.2%.
+
+A regression of the error over the samples gives these terms: the booster
+input offset (3.6 mV sigma) times the load and sinks, about 0.5 uA a mV, for
+about 1.7 uA, the input current mirror 1.25 uA, the sink resistors 0.54 uA,
+the input level 0.4 uA and the class-AB float current 0.18 uA. The attempts
+below were run on bench otra_dc at ss_1v62_m40 with 40 samples.
+
+**Attempt 1, sink area.** A res_high_po_2p85 body of L = 37.0 (the same
+resistance, four times the area) took the sink term to 0.25 uA and the
+total to 2.28 uA. A 5.73 um body took the sink term to 0.12 uA and the total
+to 2.25 uA, but needs an 80 um tile and lowers the input resonance from 120.3
+to 118.6 MHz. The 2.85 um body is kept (2.28 uA, 0.897%).
+
+**Attempt 2, booster area.** Two replica devices in parallel gave 1.60 uA
+(1.28 uA with the mirror at L = 2) but took the supply to 1.2994 mA at
+typical. Four in parallel gave 1.38 uA, and the input-resonance peak rose
+from 1.3 to 5.6 kOhm. Two in series, twice in parallel, gave 1.19 uA and
+0.36% but put the input resonance at 39 MHz, 1.3 times the loop crossover.
+A single wider or longer device moves the input level 20 to 36 mV off the
+replica in tolvan_bias, a systematic error of -1.8 to -3.2 uA. None was kept.
+The boosters' size is tied to that replica, so this term can only fall with
+the replica and its current resized together.
+
+**Attempt 3, mirror length.** The input mirror (lvt, whose headroom at
+ss_1v62_m40 rules out pfet_01v8) at L = 2 gave 0.43% of leakage and at L = 4
+0.25%, but the common-mode rejection at 1 MHz fell from 40.8 to 32.4 and
+22 dB, and at L = 2 THD at ss_1v62_m40 went to -38.66 dBc with HD2 from
+-57.6 to -47.5 dBc, because the mirror pole lets the pairs' even-order
+common-mode current reach the output. L = 1 is kept.
+
+Both targets are therefore missed (rows otra_input_current_sigma and
+otra_cm_leakage_sigma in signoff/pending). They likely need a slow offset
+loop around OTRA3 or a trim, which is not built.
+
+The integrator's input resonance is 119.9 MHz at ss_1v62_m40 against OTRA1's
+loop crossover of up to 45.7 MHz (F0 = 0, low-pass), a ratio of 2.63, so
+OTRA1's sinks are already below the DR26 floor of three and cannot be
+lowered. OTRA2 and OTRA3 cross at 9.0 and 11.4 MHz, and a trial at half the
+sink current (53 uA) saved 103 uA an OTRA with 1.75 uA of error but 1.17% of
+leakage and a resonance of 97 MHz. Giving those two positions their own
+sinks needs a second OTRA subcircuit, which is not built, so no current was
+moved to the output stages. The sinks still carry 104 uA at ss_1v62_m40 and
+128 uA at typical, Cc is unchanged (0.4 pF on OTRA1 and OTRA3, 0.2 pF on
+OTRA2), the supply is 1.2721 mA at typical and the output stages idle at
+20.74 uA at ss_1v62_m40 (37.1 uA at typical). THD at ss_1v62_m40 with the
+kept sinks is -38.52 dBc (HD2 -57.6, HD3 -39.9 dBc, bench thd), still
+crossover.
+
+The loops bench gave an OTRA margin of 54.9, 60.8, 51.2, 61.4 and 52.3
+degrees and a buffer margin of 73.9, 75.6, 78.8, 68.6 and 70.0 degrees at
+tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40 and ff_1v98_85 with the
+kept sinks (schematic core, as the loops bench always probes), the worst OTRA
+loop being OTRA2 at F0 = 31 everywhere.
+
 3.5 Operating point
 -------------------
 
