@@ -10,7 +10,7 @@ KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build ctrl layout dacs test check typical corners plots modes ringdown-low model-maps model-thd clean
+.PHONY: all build ctrl layout dacs test check typical corners plots modes ringdown-low notch-record model-maps model-thd clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at typical
@@ -127,6 +127,12 @@ modes: build
 ringdown-low: build
 	$(SIGNOFF) sim records/ringdown_low.toml ringdown_low --corner ss_1v62_m40,ff_1v98_m40 \
 	    --out build/ringdown_low
+
+# Notch depth and all-pass gain at f0 and spread, Q codes 0, 7 and 15, at
+# every corner
+notch-record: build
+	-$(SIGNOFF) sim records/notch.toml notch allpass \
+	    --corner tt_1v80_27,ss_1v62_m40,ss_1v62_85,ff_1v98_m40,ff_1v98_85 -j 2 --out build/notch_record
 
 # Model f0 and Q over every code and mode at typical, with the parameters
 # that the model bench fits there

@@ -53,6 +53,10 @@ Vga5    ga5     0     {va_v}
 Vgb5    gb5     0     {vb_v}
 Vga6    ga6     0     0
 Vgb6    gb6     0     0
+Vga10   ga10    0     0
+Vgb10   gb10    0     0
+Vga11   ga11    0     0
+Vgb11   gb11    0     0
 
 * ------------------------------------------------------------------------------
 * Source and load
@@ -68,7 +72,7 @@ Rload   out     vcm   50k
 * ------------------------------------------------------------------------------
 
 Xdut    in out bpo lpo vaf vaq vb ga1s ga4a gb4a ga4as ga4b gb4b ga4bs
-+       ga5 gb5 ga6 gb6 vcg vbn vbp vdd 0  tolvan_core
++       ga5 gb5 ga6 gb6 ga10 gb10 ga11 gb11 vcg vbn vbp vdd 0  tolvan_core
 
 * ------------------------------------------------------------------------------
 * Analysis

@@ -12,24 +12,24 @@ module ctrl_reset;
     logic [3:0] q;
 
     wire        pd;
-    wire        on4a, on4a_b, on4b, on4b_b, on5, on5_b, on6, on6_b;
+    wire        on4a, on4a_b, on4b, on4b_b, on5, on5_b, on6, on6_b, on10, on10_b;
     wire  [4:0] f0_sel, f0_sel_b;
     wire  [3:0] q_sel, q_sel_b;
 
     tolvan_ctrl dut (.*);
 
     // Outputs packed in port order
-    localparam int WIDTH = 27;
+    localparam int WIDTH = 29;
     typedef logic [WIDTH-1:0] outputs_t;
 
     // PD high, pairs off, selects low
-    localparam outputs_t POWER_DOWN = {1'b1, 8'b0101_0101, 5'b00000, 5'b11111, 4'b0000, 4'b1111};
+    localparam outputs_t POWER_DOWN = {1'b1, 10'b01_0101_0101, 5'b00000, 5'b11111, 4'b0000, 4'b1111};
 
     string names [WIDTH];
 
     function automatic outputs_t observed();
-        return {pd, on4a, on4a_b, on4b, on4b_b, on5, on5_b, on6, on6_b, f0_sel, f0_sel_b,
-                q_sel, q_sel_b};
+        return {pd, on4a, on4a_b, on4b, on4b_b, on5, on5_b, on6, on6_b, on10, on10_b, f0_sel,
+                f0_sel_b, q_sel, q_sel_b};
     endfunction
 
     // Output bits ever unknown or wrong
@@ -58,15 +58,17 @@ module ctrl_reset;
     endtask
 
     initial begin
-        names[26] = "pd";
-        names[25] = "on4a";
-        names[24] = "on4a_b";
-        names[23] = "on4b";
-        names[22] = "on4b_b";
-        names[21] = "on5";
-        names[20] = "on5_b";
-        names[19] = "on6";
-        names[18] = "on6_b";
+        names[28] = "pd";
+        names[27] = "on4a";
+        names[26] = "on4a_b";
+        names[25] = "on4b";
+        names[24] = "on4b_b";
+        names[23] = "on5";
+        names[22] = "on5_b";
+        names[21] = "on6";
+        names[20] = "on6_b";
+        names[19] = "on10";
+        names[18] = "on10_b";
         for (int index = 0; index < 5; index++) begin
             names[13 + index] = $sformatf("f0_sel[%0d]", index);
             names[8 + index]  = $sformatf("f0_sel_b[%0d]", index);

@@ -12,32 +12,32 @@ module ctrl_sim;
     logic [3:0] q;
 
     wire        pd;
-    wire        on4a, on4a_b, on4b, on4b_b, on5, on5_b, on6, on6_b;
+    wire        on4a, on4a_b, on4b, on4b_b, on5, on5_b, on6, on6_b, on10, on10_b;
     wire  [4:0] f0_sel, f0_sel_b;
     wire  [3:0] q_sel, q_sel_b;
 
     tolvan_ctrl dut (.*);
 
     // Outputs packed in port order
-    typedef logic [26:0] outputs_t;
+    typedef logic [28:0] outputs_t;
 
     function automatic outputs_t expected(logic enable, logic [2:0] code, logic [4:0] frequency,
                                           logic [3:0] quality);
-        logic [3:0] pairs;
+        logic [4:0] pairs;
         logic [4:0] frequency_select;
         logic [3:0] quality_select;
 
-        // ON4A ON4B ON5 ON6 by mode
+        // ON4A ON4B ON5 ON6 ON10 by mode
         case (code)
-            3'd1:    pairs = 4'b1001;
-            3'd2:    pairs = 4'b1000;
-            3'd3:    pairs = 4'b1011;
-            3'd4:    pairs = 4'b1111;
-            default: pairs = 4'b0010;
+            3'd1:    pairs = 5'b10010;
+            3'd2:    pairs = 5'b10000;
+            3'd3:    pairs = 5'b10111;
+            3'd4:    pairs = 5'b11111;
+            default: pairs = 5'b00100;
         endcase
 
         if (!enable) begin
-            pairs            = 4'b0000;
+            pairs            = 5'b00000;
             frequency_select = 5'd0;
             quality_select   = 4'd0;
         end else begin
@@ -45,14 +45,14 @@ module ctrl_sim;
             quality_select   = quality;
         end
 
-        return {!enable, pairs[3], !pairs[3], pairs[2], !pairs[2], pairs[1], !pairs[1],
-                pairs[0], !pairs[0], frequency_select, ~frequency_select, quality_select,
-                ~quality_select};
+        return {!enable, pairs[4], !pairs[4], pairs[3], !pairs[3], pairs[2], !pairs[2],
+                pairs[1], !pairs[1], pairs[0], !pairs[0], frequency_select, ~frequency_select,
+                quality_select, ~quality_select};
     endfunction
 
     function automatic outputs_t observed();
-        return {pd, on4a, on4a_b, on4b, on4b_b, on5, on5_b, on6, on6_b, f0_sel, f0_sel_b,
-                q_sel, q_sel_b};
+        return {pd, on4a, on4a_b, on4b, on4b_b, on5, on5_b, on6, on6_b, on10, on10_b, f0_sel,
+                f0_sel_b, q_sel, q_sel_b};
     endfunction
 
     int vectors  = 0;

@@ -66,7 +66,8 @@ CAP_PITCH    = 11.5
 RES_HEAD     = 2.16    # poly resistor terminal: 2.0 um slot and 0.08 um borders
 
 # Pair groups sharing a row of the array, in order; unlisted groups get rows of their own
-PAIR_ROWS = [["R1", "R1S"], ["R3"], ["R4A", "R4AS"], ["R4B", "R4BS"], ["R2", "R5"], ["R6", "R7"], ["R8"]]
+PAIR_ROWS = [["R1", "R1S"], ["R3"], ["R4A", "R4AS"], ["R4B", "R4BS"], ["R10", "R11"], ["R2", "R5"],
+             ["R6", "R7"], ["R8"]]
 
 # OTRA device rows, left to right. The inputs sit mirrored in the middle of the
 # lower row; a device missing here goes to the end of the shorter row.
@@ -427,9 +428,23 @@ def draw_otra(layout, ports, devices):
 # ==============================================================================
 
 def pair_groups(core_devices, pair_ports, pair_devices):
-    """Groups of tolvan_pair instances by resistor name, with nets of each side."""
+    """Groups of pairs by resistor name, with nets and device size of each side.
+
+    A group is either tolvan_pair instances (XR1a) or, for a unit of another
+    size, its own lvt devices named by side (XR10Aa, XR10Ba).
+    """
     groups = {}
     for inst in core_devices:
+        own = re.match(r"X(R\d+)([AB])[a-z]$", inst["name"])
+        if own and "nfet_01v8_lvt" in inst["model"]:
+            drain, gate, source, body = inst["nodes"]
+            group = groups.setdefault(own[1], {"name": own[1], "units": 0, "sides": {}})
+            side = {"drain": drain, "gate": gate, "source": source,
+                    "w": inst["params"]["w"], "l": inst["params"]["l"]}
+            if group["sides"].setdefault(own[2], side) != side:
+                sys.exit(f"core.py: {inst['name']} differs from the other side {own[2]} devices of {own[1]}")
+            group["units"] += own[2] == "A"
+            continue
         if inst["model"] != "tolvan_pair":
             continue
         name = re.match(r"X(R\w+?)[a-z]$", inst["name"]).group(1)

@@ -64,6 +64,8 @@ module tolvan(IN, OUT, VCM, EN, MODE_2, MODE_1, MODE_0, F0_4, F0_3, F0_2, F0_1, 
     parameter real rin       = 8.2      from (0:inf);    // OTRA input resistance (Ohm)
     parameter real k         = 1.94e-4  from (0:inf);    // half-unit pair conductance per volt of VA - VB (S/V)
     parameter real gcm       = 4.7e-5   from [0:inf);    // half-unit device conductance with its gate on VB (S)
+    parameter real u10       = 0.26     from [0:inf);    // notch correction R10 (half units)
+    parameter real u11       = 0.22     from [0:inf);    // all-pass correction R11 (half units)
     parameter real dv16      = 0.1024   from (0:inf);    // VAF - VB at f0 code 16 (V)
     parameter real c1        = 4.35e-12 from (0:inf);
     parameter real c2        = 4.34e-12 from (0:inf);
@@ -81,7 +83,7 @@ module tolvan(IN, OUT, VCM, EN, MODE_2, MODE_1, MODE_0, F0_4, F0_3, F0_2, F0_1, 
 
     real threshold, enabled;
     integer mode, f0code, qcode;
-    integer on4a, on4b, on5, on6;
+    integer on4a, on4b, on5, on6, on10;
     real dvf, dvq, dvs;
 
     analog begin
@@ -108,6 +110,7 @@ module tolvan(IN, OUT, VCM, EN, MODE_2, MODE_1, MODE_0, F0_4, F0_3, F0_2, F0_1, 
         on4b = (mode == 4);
         on5  = (mode == 0) || (mode == 3) || (mode >= 4);
         on6  = (mode == 1) || (mode == 3) || (mode == 4);
+        on10 = (mode == 3) || (mode == 4);
 
         // ---------------------------------------------------------------------
         // Gate lines above VB
@@ -147,6 +150,8 @@ module tolvan(IN, OUT, VCM, EN, MODE_2, MODE_1, MODE_0, F0_4, F0_3, F0_2, F0_1, 
         `PAIR(IN,  n1, p1, 2 * on4b, dvs)
         `PAIR(IN,  n3, p3, on5, dvf)
         `PAIR(IN,  n2, p2, 2 * on6, dvf)
+        `PAIR(IN,  n1, p1, u10 * on10, dvf)
+        `PAIR(IN,  n1, p1, u11 * on4b, dvf)
         `PAIR(bpo, p2, n2, 2, dvf)
         `PAIR(OUT, p2, n2, 2, dvf)
 

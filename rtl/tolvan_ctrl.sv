@@ -16,6 +16,8 @@ module tolvan_ctrl (
     output logic       on5_b,
     output logic       on6,
     output logic       on6_b,
+    output logic       on10,
+    output logic       on10_b,
     output logic [4:0] f0_sel,
     output logic [4:0] f0_sel_b,
     output logic [3:0] q_sel,
@@ -28,29 +30,31 @@ module tolvan_ctrl (
     localparam logic [2:0] MODE_NOTCH = 3'd3;
     localparam logic [2:0] MODE_AP    = 3'd4;
 
-    // Pair enables, LP for every other code
-    logic [3:0] pairs;
+    // Pair enables ON4A ON4B ON5 ON6 ON10, LP for every other code
+    logic [4:0] pairs;
 
     always_comb begin
         case (mode)
-            MODE_HP:    pairs = 4'b1001;
-            MODE_BP:    pairs = 4'b1000;
-            MODE_NOTCH: pairs = 4'b1011;
-            MODE_AP:    pairs = 4'b1111;
-            default:    pairs = 4'b0010;
+            MODE_HP:    pairs = 5'b10010;
+            MODE_BP:    pairs = 5'b10000;
+            MODE_NOTCH: pairs = 5'b10111;
+            MODE_AP:    pairs = 5'b11111;
+            default:    pairs = 5'b00100;
         endcase
     end
 
     // Power-down values while disabled
     assign pd     = ~en;
-    assign on4a   = en & pairs[3];
-    assign on4b   = en & pairs[2];
-    assign on5    = en & pairs[1];
-    assign on6    = en & pairs[0];
+    assign on4a   = en & pairs[4];
+    assign on4b   = en & pairs[3];
+    assign on5    = en & pairs[2];
+    assign on6    = en & pairs[1];
+    assign on10   = en & pairs[0];
     assign on4a_b = ~on4a;
     assign on4b_b = ~on4b;
     assign on5_b  = ~on5;
     assign on6_b  = ~on6;
+    assign on10_b = ~on10;
 
     assign f0_sel   = en ? f0 : 5'd0;
     assign f0_sel_b = ~f0_sel;

@@ -6,7 +6,8 @@
 
 The DAC chain (bias, both strings and the gate-line buffers) gives VAF - VB at
 every f0 code and the Q tap fractions. A half-unit pair on those lines gives
-k and the conductance gcm of a device on VB. Each OTRA, taken from the core
+k and the conductance gcm of a device on VB, and copies of the core's own
+correction devices (R10, R11) give their size in half units. Each OTRA, taken from the core
 under test and loaded as in its place at the middle codes, with its loop
 closed only at DC, gives R0 at 1 Hz, the pole w0 from its transresistance at
 1 MHz, the mirror pole wm from the lag of its P input, and the input
@@ -44,6 +45,9 @@ CAPACITOR_GROUPS = {
     "cc3": [("g3", "lpo")],
 }
 LEAD_NETS = ("c2b", "lpo")
+
+# Correction pairs of tolvan_core, drawn as devices, by their gate lines
+CORRECTIONS = {"u10": ("GA10", "GB10"), "u11": ("GA11", "GB11")}
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -179,6 +183,19 @@ def core_elements(text):
     return groups, lead[0]
 
 
+def correction_devices(text, gate):
+    """Model and sizes of each tolvan_core transistor with its gate on the port gate."""
+    tails = []
+    for line in subckt_lines(text, "tolvan_core"):
+        words = line.split()
+        if len(words) >= 6 and words[0][0].lower() == "x" and words[2].upper() == gate.upper() \
+                and "fet" in words[5].lower():
+            tails.append(" ".join(words[5:]))
+    if not tails:
+        raise ModelError(f"tolvan_core has no transistor with its gate on {gate}")
+    return tails
+
+
 SUPPLIES = {"vdd", "vss", "vcg", "vbn", "vbp"}
 OTRA_PLACES = {1: ("p1", "n1", "bpo", "g1"), 2: ("p2", "n2", "out", "g2"), 3: ("p3", "n3", "lpo", "g3")}
 
@@ -292,17 +309,28 @@ def dac_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def pair_deck(header, netlist, vb, dv16):
+def pair_deck(header, netlist, vb, dv16, corrections=None):
+    """Half unit, and each correction pair from its devices (tails by side, A then B) in the core."""
     lines = ["Tolvan model fit, pair conductance", f".include {header}", f".include {netlist}",
              ".param vcm_v = {0.309*vdd}",
              "Vcm vcm 0 {vcm_v}", f"Vvb vb 0 {vb:.6g}", f"Vdva ga vb {dv16:.6g}",
              "Vdp dp vcm 0.01", "Vdm dm vcm -0.01",
              "Vn1 n1 vcm 0", "Vp1 p1 vcm 0", "Vn2 n2 vcm 0", "Vp2 p2 vcm 0",
-             "X1 dp p1 n1 ga vb 0 tolvan_pair", "X2 dm p2 n2 ga vb 0 tolvan_pair",
-             ".control", "set num_threads=1", "op",
-             "let g_a = (i(vn1) - i(vn2)) / 0.02", "let g_b = (i(vp1) - i(vp2)) / 0.02",
-             f"let k_s_per_v = (g_a - g_b) / {dv16:.6g}",
-             "echo \"k_s_per_v = $&k_s_per_v\"", "echo \"g_b = $&g_b\"", ".endc", ".end"]
+             "X1 dp p1 n1 ga vb 0 tolvan_pair", "X2 dm p2 n2 ga vb 0 tolvan_pair"]
+    for name, (side_a, side_b) in (corrections or {}).items():
+        for drive in ("dp", "dm"):
+            lines += [f"V{name}n{drive} {name}n{drive} vcm 0", f"V{name}p{drive} {name}p{drive} vcm 0"]
+            lines += [f"X{name}a{drive}{k} {drive} ga {name}n{drive} 0 {tail}" for k, tail in enumerate(side_a)]
+            lines += [f"X{name}b{drive}{k} {drive} vb {name}p{drive} 0 {tail}" for k, tail in enumerate(side_b)]
+    lines += [".control", "set num_threads=1", "op",
+              "let g_a = (i(vn1) - i(vn2)) / 0.02", "let g_b = (i(vp1) - i(vp2)) / 0.02",
+              f"let k_s_per_v = (g_a - g_b) / {dv16:.6g}",
+              "echo \"k_s_per_v = $&k_s_per_v\"", "echo \"g_b = $&g_b\""]
+    for name in corrections or {}:
+        lines += [f"let {name}_a = (i(v{name}ndp) - i(v{name}ndm)) / 0.02",
+                  f"let {name}_b = (i(v{name}pdp) - i(v{name}pdm)) / 0.02",
+                  f"let k_{name} = ({name}_a - {name}_b) / {dv16:.6g}", f"echo \"k_{name} = $&k_{name}\""]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -411,12 +439,16 @@ def model_deck(vdd, osdi, card):
 PARAMETER_UNITS = {"r0_1": "Ohm", "w0_1": "rad/s", "wm_1": "rad/s", "zn_1": "Ohm", "zp_1": "Ohm",
                    "r0_2": "Ohm", "w0_2": "rad/s", "wm_2": "rad/s", "zn_2": "Ohm", "zp_2": "Ohm",
                    "r0_3": "Ohm", "w0_3": "rad/s", "wm_3": "rad/s", "zn_3": "Ohm", "zp_3": "Ohm", "rin": "Ohm",
-                   "k": "S/V", "gcm": "S", "dv16": "V", "c1": "F", "c2": "F", "cp": "F", "rlead": "Ohm"}
+                   "k": "S/V", "gcm": "S", "u10": "half units", "u11": "half units", "dv16": "V",
+                   "c1": "F", "c2": "F", "cp": "F", "rlead": "Ohm"}
 
 
 def parameters_from(dac, pair, otra):
     values = {"dv16": dac["dv16"], "k": pair["k_s_per_v"], "gcm": pair["g_b"], "rlead": otra["rlead"],
               "c1": otra["c1_f"], "c2": otra["c2_f"], "cp": otra["cp_p_f"] - otra["cp_n_f"]}
+    # Correction pairs in half units of the same VA - VB
+    for name in CORRECTIONS:
+        values[name] = pair[f"k_{name}"] / pair["k_s_per_v"]
     # Input voltages per ampere into N (second letter n) and into P (second letter p)
     inputs = {}
     for index in (1, 2, 3):
@@ -431,7 +463,7 @@ def parameters_from(dac, pair, otra):
         values[f"r0_{index}"] = r0
         values[f"w0_{index}"] = pole_from_magnitude(r0, abs(into_n), PROBE_HZ)
         values[f"wm_{index}"] = mirror_pole(into_p, into_n, PROBE_HZ)
-    for name in ("dv16", "k", "gcm", "rin", "rlead", "c1", "c2"):
+    for name in ("dv16", "k", "gcm", "rin", "rlead", "c1", "c2", *CORRECTIONS):
         if not values[name] > 0:
             raise ModelError(f"{name} = {values[name]:.4g} is not positive")
     if values["cp"] < 0:
@@ -515,8 +547,12 @@ def fit_blocks(folder, header, netlist):
     q_taps = read_taps(output, "q", 16)
     levels = read_figures(output, ["vb_v", "vcm_v", "dvq_v"])
     dac = {"dv16": f0_taps[F0_CODE]}
-    pair = read_figures(run_ngspice(folder, "model_pair.sp", pair_deck(header, netlist, levels["vb_v"], dac["dv16"])),
-                        ["k_s_per_v", "g_b"])
+    text = Path(netlist).read_text()
+    corrections = {name: (correction_devices(text, side_a), correction_devices(text, side_b))
+                   for name, (side_a, side_b) in CORRECTIONS.items()}
+    pair = read_figures(run_ngspice(folder, "model_pair.sp",
+                                    pair_deck(header, netlist, levels["vb_v"], dac["dv16"], corrections)),
+                        ["k_s_per_v", "g_b", *[f"k_{name}" for name in CORRECTIONS]])
     names = [f"{kind}_{part}_{index}" for kind in ("zn", "zp", "nn", "pn", "np", "pp")
              for part in ("re", "im") for index in (1, 2, 3)]
     names += ["r0_1", "r0_2", "r0_3", "c1_f", "c2_f", "cp_p_f", "cp_n_f", "rlead"]
@@ -568,6 +604,8 @@ def main(argv=None):
     print(f"miller_1_ff = {1e15 / (values['r0_1'] * values['w0_1']):.5g}")
     print(f"miller_3_ff = {1e15 / (values['r0_3'] * values['w0_3']):.5g}")
     print(f"k_us_per_v = {values['k'] * 1e6:.5g}")
+    print(f"u10_half_units = {values['u10']:.5g}")
+    print(f"u11_half_units = {values['u11']:.5g}")
     print(f"dv16_mv = {values['dv16'] * 1e3:.5g}")
     print(f"dv0_mv = {f0_taps[0] * 1e3:.5g}")
     print(f"dv31_mv = {f0_taps[31] * 1e3:.5g}")

@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 
 Xctrl   EN MODE_2 MODE_1 MODE_0 F0_4 F0_3 F0_2 F0_1 F0_0 Q_3 Q_2 Q_1 Q_0
-+       PD ON4A ON4A_B ON4B ON4B_B ON5 ON5_B ON6 ON6_B
++       PD ON4A ON4A_B ON4B ON4B_B ON5 ON5_B ON6 ON6_B ON10 ON10_B
 +       FS4 FS3 FS2 FS1 FS0 FSB4 FSB3 FSB2 FSB1 FSB0
 +       QS3 QS2 QS1 QS0 QSB3 QSB2 QSB1 QSB0 VDD VSS  tolvan_ctrl
 
@@ -36,11 +36,12 @@ Xbufq   TAPQ  VAQ VBN VDD VSS  tolvan_buffer
 * Mode switches and filter core
 * ------------------------------------------------------------------------------
 
-Xmodesw ON4A ON4A_B ON4B ON4B_B ON5 ON5_B ON6 ON6_B QS3 QSB3 VAF VAQ VB
-+       GA1S GA4A GB4A GA4AS GA4B GB4B GA4BS GA5 GB5 GA6 GB6 VDD VSS  tolvan_modesw
+Xmodesw ON4A ON4A_B ON4B ON4B_B ON5 ON5_B ON6 ON6_B ON10 ON10_B QS3 QSB3 VAF VAQ VB
++       GA1S GA4A GB4A GA4AS GA4B GB4B GA4BS GA5 GB5 GA6 GB6 GA10 GB10 GA11 GB11
++       VDD VSS  tolvan_modesw
 
 Xcore   IN OUT BPO LPO VAF VAQ VB GA1S GA4A GB4A GA4AS GA4B GB4B GA4BS
-+       GA5 GB5 GA6 GB6 VCG VBN VBP VDD VSS  tolvan_core
++       GA5 GB5 GA6 GB6 GA10 GB10 GA11 GB11 VCG VBN VBP VDD VSS  tolvan_core
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimated

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt tolvan_core IN OUT BPO LPO VAF VAQ VB GA1S GA4A GB4A GA4AS GA4B GB4B GA4BS
-+ GA5 GB5 GA6 GB6 VCG VBN VBP VDD VSS
++ GA5 GB5 GA6 GB6 GA10 GB10 GA11 GB11 VCG VBN VBP VDD VSS
 
 * ------------------------------------------------------------------------------
 * OTRAs
@@ -88,6 +88,28 @@ XR7b    BPO P2 N2  VAF  VB   VSS  tolvan_pair
 * R8, G_F, feedback of the middle amplifier
 XR8a    OUT P2 N2  VAF  VB   VSS  tolvan_pair
 XR8b    OUT P2 N2  VAF  VB   VSS  tolvan_pair
+
+* ------------------------------------------------------------------------------
+* Notch and all-pass corrections, lvt devices drawn as pairs
+* ------------------------------------------------------------------------------
+
+* The band-pass path carries a damping of about 0.13 G_F that does not
+* follow the Q code, so the notch and the all-pass get a feed of their own
+* from IN on VAF, in the sense of R4A. The 0.6 um devices give about 14%
+* less than W/L suggests, so both units are sized on the filter.
+
+* R10, notch and all-pass, 0.26 half unit: deepest notch at typical, Q code 7
+XR10Aa  IN  GA10 P1  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.6  L=5.7  ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR10Ab  IN  GA10 P1  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.6  L=5.7  ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR10Ba  IN  GB10 N1  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.6  L=5.7  ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR10Bb  IN  GB10 N1  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.6  L=5.7  ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* R11, all-pass only with R4B, 0.22 half unit: all-pass gain at f0 centred
+* on 0 dB over the five corners at Q code 7
+XR11Aa  IN  GA11 P1  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.6  L=6.65 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR11Ab  IN  GA11 P1  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.6  L=6.65 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR11Ba  IN  GB11 N1  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.6  L=6.65 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR11Bb  IN  GB11 N1  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.6  L=6.65 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * ------------------------------------------------------------------------------
 * Integrating capacitors, 20 units each

@@ -1,9 +1,10 @@
 * ==============================================================================
-* tolvan_modesw.spice   Mode switches for the four switched pairs
+* tolvan_modesw.spice   Mode switches for the switched pairs
 * ==============================================================================
 
-.subckt tolvan_modesw ON4A ON4A_B ON4B ON4B_B ON5 ON5_B ON6 ON6_B Q3 Q3_B VAF VAQ VB
-+ GA1S GA4A GB4A GA4AS GA4B GB4B GA4BS GA5 GB5 GA6 GB6 VDD VSS
+.subckt tolvan_modesw ON4A ON4A_B ON4B ON4B_B ON5 ON5_B ON6 ON6_B ON10 ON10_B Q3 Q3_B
++ VAF VAQ VB GA1S GA4A GB4A GA4AS GA4B GB4B GA4BS GA5 GB5 GA6 GB6 GA10 GB10 GA11 GB11
++ VDD VSS
 
 * ------------------------------------------------------------------------------
 * Switched half of R1, VAQ for Q codes 0 to 7, VB above
@@ -79,6 +80,32 @@ XMDA6     GA6    ON6_B   VSS   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.
 XMDB6     GB6    ON6_B   VSS   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
+* Notch correction R10, gate A from VAF, notch and all-pass
+* ------------------------------------------------------------------------------
+
+XMPA10    GA10   ON10_B  VAF   VDD  sky130_fd_pr__pfet_01v8  W=4    L=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMNA10    GA10   ON10    VAF   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMPB10    GB10   ON10_B  VB    VDD  sky130_fd_pr__pfet_01v8  W=4    L=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMNB10    GB10   ON10    VB    VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* Opened pair, both gates to VSS
+XMDA10    GA10   ON10_B  VSS   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMDB10    GB10   ON10_B  VSS   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* All-pass correction R11, gate A from VAF, switched with R4B
+* ------------------------------------------------------------------------------
+
+XMPA11    GA11   ON4B_B  VAF   VDD  sky130_fd_pr__pfet_01v8  W=4    L=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMNA11    GA11   ON4B    VAF   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMPB11    GB11   ON4B_B  VB    VDD  sky130_fd_pr__pfet_01v8  W=4    L=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMNB11    GB11   ON4B    VB    VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* Opened pair, both gates to VSS
+XMDA11    GA11   ON4B_B  VSS   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMDB11    GB11   ON4B_B  VSS   VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 
@@ -93,5 +120,9 @@ CwGA5     GA5    VSS     30f
 CwGB5     GB5    VSS     30f
 CwGA6     GA6    VSS     30f
 CwGB6     GB6    VSS     30f
+CwGA10    GA10   VSS     30f
+CwGB10    GB10   VSS     30f
+CwGA11    GA11   VSS     30f
+CwGB11    GB11   VSS     30f
 
 .ends tolvan_modesw

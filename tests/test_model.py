@@ -165,6 +165,23 @@ def test_schematic_core_gives_the_otra_itself():
     assert "XMpo Z a VDD VDD" in text and text.strip().endswith(".ends tolvan_otra_2")
 
 
+def test_correction_devices_by_gate_line():
+    core = CORE.replace("Cw0 BPO n1", "X12 IN GA10 P1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=5.7\n"
+                        "X13 P1 GB10 IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=5.7\n"
+                        "X14 IN GA10 P1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=5.7\nCw0 BPO n1")
+    assert model.correction_devices(core, "GA10") == ["sky130_fd_pr__nfet_01v8_lvt w=0.6 l=5.7"] * 2
+    assert len(model.correction_devices(core, "gb10")) == 1
+    with pytest.raises(model.ModelError):
+        model.correction_devices(core, "GA11")
+
+
+def test_correction_sides_sit_on_their_lines():
+    deck = model.pair_deck("h.spice", "n.spice", 1.2, 0.1, {"u10": (["nfet w=0.6 l=5"], ["nfet w=0.6 l=6"])})
+    assert "Xu10adp0 dp ga u10ndp 0 nfet w=0.6 l=5" in deck
+    assert "Xu10bdm0 dm vb u10pdm 0 nfet w=0.6 l=6" in deck
+    assert "let k_u10 = (u10_a - u10_b) / 0.1" in deck
+
+
 def test_gain_node_coupling_known_answer():
     # V(N) = rin In + zn (In - Ip), V(P) = rin Ip + zp (In - Ip), rin = 6, zn = 550, zp = 36
     n_per_p = 0 - 550
@@ -214,7 +231,7 @@ def test_model_with_ideal_blocks(tmp_path):
     osdi = model.compile_model(tmp_path)
     values = {"r0_1": 1e12, "w0_1": 1e2, "wm_1": 1e13, "r0_2": 1e12, "w0_2": 1e2, "wm_2": 1e13,
               "r0_3": 1e12, "w0_3": 1e2, "wm_3": 1e13, "rin": 1e-3,
-              "zn_1": 0.0, "zp_1": 0.0, "zn_2": 0.0, "zp_2": 0.0, "zn_3": 0.0, "zp_3": 0.0, "k": 2e-4, "gcm": 0.0, "dv16": 0.1,
+              "zn_1": 0.0, "zp_1": 0.0, "zn_2": 0.0, "zp_2": 0.0, "zn_3": 0.0, "zp_3": 0.0, "k": 2e-4, "gcm": 0.0, "u10": 0.0, "u11": 0.0, "dv16": 0.1,
               "c1": 5e-12, "c2": 5e-12, "cp": 0.0, "rlead": 1e-3}
     (tmp_path / "card.inc").write_text(model.model_card(values))
     model.run_ngspice(tmp_path, "model_ac.sp", model.model_deck(1.8, osdi, tmp_path / "card.inc"))
