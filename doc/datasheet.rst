@@ -111,15 +111,21 @@ AP     102 106 106 107 107 108 109 110 112 113 116 119 123 128 137 145
 The response is selected by MODE as given in the following table. Codes 5 to
 7 act as low-pass, and with EN low every pair is open and the bias is off.
 
-===== ========= =======================
+===== ========= ============================
 MODE  Response  Input pairs on
-===== ========= =======================
+===== ========= ============================
 0     low-pass  R5
 1     high-pass R4A, R6
 2     band-pass R4A
-3     notch     R4A, R5, R6
-4     all-pass  R4A, R4B, R5, R6
-===== ========= =======================
+3     notch     R4A, R5, R6, R10
+4     all-pass  R4A, R4B, R5, R6, R10, R11
+===== ========= ============================
+
+R10 and R11 are correction pairs from IN into OTRA1, gated by VAF and VB
+like an F unit, 0.26 and 0.22 of a half unit. They add the damping that the
+band-pass path has beyond G1 (about 0.13 G_F, fixed in 1/Q), so the notch
+and the all-pass hold at every Q code without a change to the band-pass Q.
+R10 has its own gate line ON10 from the decode, and R11 switches with R4B.
 
 The Q code sets VAQ on a passive string between VB and VAF, so Q = 0.5 / a
 with the tap ratio a below, whatever the f0 code and process. From code 8 up,
