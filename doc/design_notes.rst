@@ -766,6 +766,49 @@ tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40 and ff_1v98_85 with the
 kept sinks (schematic core, as the loops bench always probes), the worst OTRA
 loop being OTRA2 at F0 = 31 everywhere.
 
+3.3 Notch and all-pass correction
+---------------------------------
+
+The notch residual at f0 is the damping that the band-pass path has beyond
+G1, about 0.13 G_F and fixed in 1/Q, so it is cancelled by a pair of fixed
+size from IN into OTRA1 and not by a step in R4A. R10 is two W = 0.6,
+L = 5.7 nfet_01v8_lvt devices a side (0.260 of a half unit by the model
+fit), on in notch and all-pass modes from its own gate line ON10. R11 is two
+W = 0.6, L = 6.65 devices a side (0.223 of a half unit), switched with R4B.
+Both are opened with their gates on VSS in the other modes, and are drawn
+as a common-centroid row with dummies in the core.
+
+R10 was sized for the notch at typical and gave 51.6 dB at Q code 7 on the
+extracted core, above the 34 dB aimed at. R11 at L = 5.7 put the all-pass
+gain at f0, Q code 7, at -0.18 to +0.47 dB over the five corners, and at
+L = 6.65 at -0.32 to +0.35 dB, centred within 0.01 dB. The recorded run
+(``make notch-record``, F0 = 16, extracted core, records/notch.toml) gave
+the figures below, in dB.
+
+============ ================== ==================== ==================
+Corner       Notch, Q 0 / 7 /   All-pass gain at f0, All-pass spread,
+             15                 Q 0 / 7 / 15         Q 0 / 7 / 15
+============ ================== ==================== ==================
+tt_1v80_27   53.1 / 51.6 / 62.4 -0.28 / -0.01 / 1.35 0.37 / 0.76 / 3.79
+ss_1v62_m40  40.8 / 37.3 / --   -0.20 / 0.35 / --    1.01 / 1.57 / --
+ss_1v62_85   44.7 / 40.8 / 30.4 -0.08 / 0.23 / 1.88  0.48 / 0.83 / 3.59
+ff_1v98_m40  50.2 / 45.1 / 35.0 -0.60 / -0.32 / 1.12 0.92 / 0.71 / 4.52
+ff_1v98_85   50.5 / 41.7 / 27.6 -0.27 / 0.07 / 1.82  0.40 / 0.83 / 4.40
+============ ================== ==================== ==================
+
+At ss_1v62_m40 and Q code 15 the operating point came from ngspice's
+transient fallback and the filter sat in a wrong state (a pass band of
++33.9 dB in notch mode), so those figures are not a response (dashes). The
+spread is the largest minus the least all-pass gain from f0 / 10 to 4 f0.
+
+**Parked units opened.** Opening the parked halves of R1, R4A and R4B with
+both gates on VSS (DR23) was tried on the extracted core at typical.
+q_sweep_f0 rose from 0.40% to 4.84%, since f0 steps up by about 4.5% between
+Q codes 7 and 8, and with R9 also opened from code 8 to restore the load
+balance of OTRA1 and OTRA3, to 9.14%. The parked units' common-mode
+conductance acts with the OTRA input mirror's lag, so removing it moves f0.
+Neither was kept, and the parked halves stay on VB.
+
 3.5 Operating point
 -------------------
 
