@@ -723,7 +723,14 @@ below were run on bench otra_dc at ss_1v62_m40 with 40 samples.
 resistance, four times the area) took the sink term to 0.25 uA and the
 total to 2.28 uA. A 5.73 um body took the sink term to 0.12 uA and the total
 to 2.25 uA, but needs an 80 um tile and lowers the input resonance from 120.3
-to 118.6 MHz. The 2.85 um body is kept (2.28 uA, 0.897%).
+to 118.6 MHz. The 2.85 um body was kept at first (2.28 uA, 0.897%), but in
+the whole circuit with it the ring-down Q at ss_1v62_m40 and F0 = 31 read
+7.04 (bench ringdown, extracted core, with the f0 reference of section 3.1
+taken out) and 7.27 (with it), against the limit of 6.5 in row
+ringdown_q_max, while with the old sinks and every other change it read
+6.39. The larger body's capacitance on P and N is the likely cause. The
+sinks were returned to res_high_po_1p41, L = 17.7, so the OTRA is the landed
+one (2.34 uA, 0.895%).
 
 **Attempt 2, booster area.** Two replica devices in parallel gave 1.60 uA
 (1.28 uA with the mirror at L = 2) but took the supply to 1.2994 mA at
@@ -757,13 +764,13 @@ moved to the output stages. The sinks still carry 104 uA at ss_1v62_m40 and
 128 uA at typical, Cc is unchanged (0.4 pF on OTRA1 and OTRA3, 0.2 pF on
 OTRA2), the supply is 1.2721 mA at typical and the output stages idle at
 20.74 uA at ss_1v62_m40 (37.1 uA at typical). THD at ss_1v62_m40 with the
-kept sinks is -38.52 dBc (HD2 -57.6, HD3 -39.9 dBc, bench thd), still
+2.85 um sinks was -38.52 dBc (HD2 -57.6, HD3 -39.9 dBc, bench thd), still
 crossover.
 
 The loops bench gave an OTRA margin of 54.9, 60.8, 51.2, 61.4 and 52.3
 degrees and a buffer margin of 73.9, 75.6, 78.8, 68.6 and 70.0 degrees at
 tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40 and ff_1v98_85 with the
-kept sinks (schematic core, as the loops bench always probes), the worst OTRA
+2.85 um sinks (schematic core, as the loops bench always probes), the worst OTRA
 loop being OTRA2 at F0 = 31 everywhere.
 
 3.3 Notch and all-pass correction

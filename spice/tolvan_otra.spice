@@ -10,11 +10,12 @@
 
 * Poly sinks of about 4.4 kOhm, 104 uA at ss_1v62_m40. Their current follows
 * VCM / R, which varies far less over the corners than IREF, and their noise
-* is that of a resistor. The 2.85 um body has four times the area of a
-* 1.41 um one, for a sink mismatch of about 0.25 uA (sigma). The current
-* can't fall, because the common-gate gm holds the input resonance.
-XRp    P     VSS   VSS        sky130_fd_pr__res_high_po_2p85 l=37.0
-XRn    N     VSS   VSS        sky130_fd_pr__res_high_po_2p85 l=37.0
+* is that of a resistor. A 2.85 um body of four times the area cut their
+* mismatch from 0.54 to 0.25 uA, but its capacitance on P and N raised the
+* band-pass Q at ss_1v62_m40 past its limit. The current can't fall,
+* because the common-gate gm holds the input resonance.
+XRp    P     VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=17.7
+XRn    N     VSS   VSS        sky130_fd_pr__res_high_po_1p41 l=17.7
 
 * ------------------------------------------------------------------------------
 * Regulated common-gate inputs
