@@ -816,6 +816,47 @@ balance of OTRA1 and OTRA3, to 9.14%. The parked units' common-mode
 conductance acts with the OTRA input mirror's lag, so removing it moves f0.
 Neither was kept, and the parked halves stay on VB.
 
+3.4 Gate-line buffers
+---------------------
+
+The f0 string hangs from the VB buffer's output, so VAF - VB is IDAC times
+the tap resistance plus the VAF buffer's offset alone, and the VB buffer's
+offset cancels. Bench idac prints both terms for each sample, and over 40
+samples at ss, 1.62 V and 27 C the VAF buffer's offset gave 0.68% of
+VAF - VB and the tap resistance 0.23%, together 0.89% beyond IDAC. A 1 mV
+gate step on each device named the contributors: the input pair 0.37 mV,
+the fold sources 0.26 mV, the mirror 0.23 mV and the cascodes 0.04 mV.
+
+The input pair went from W = 80, L = 2 to W = 320, L = 3, the fold sources
+from L = 12 to L = 20, and the mirror to three W = 6, L = 15 devices in series
+a side. Rz went from L = 12 to L = 33, since without it the larger pair cost
+about 30 degrees of margin. The VAF buffer's offset fell from 0.588 to
+0.236 mV (sigma), its share to 0.27%, and VAF - VB spreads 0.90% against
+1.19% (row vaf_spread). The buffer margins in the loops bench were 63.7
+degrees at ss_1v62_m40 and 64.0 at ff_1v98_m40, and each buffer still draws
+52.4 uA at typical. These figures come from study runs on a tree with the
+f0 reference of section 3.1.
+
+**Attempt 1.** A pair of W = 240 with fold sources of two L = 18 in series and
+Rz as before gave 0.255 mV but 33 degrees of block margin at ff_1v98_m40,
+which Rz of L = 30 to 36 brought back to 54 to 60 degrees.
+
+**Attempt 2.** Fold sources of three W = 36, L = 18 in series gave 0.158 mV and
+a share of 0.296%, but put about 41 pF on the vpb bias node, which a 1.7 uA
+sink discharges. The buffers then took 25 to 40 us to settle after a supply
+step, and in the loops bench, whose operating point comes from ngspice's
+transient fallback of about 10 us, they were still dead (loop gain -82 dB at
+100 kHz), so no margin was measured. It was not kept.
+
+**Attempt 3.** Fold sources of two W = 12 or 16, L = 18 in series gave 0.169
+to 0.174 mV, but took over 9 us to start, and at ff_1v98_m40 the fold source
+left saturation with the input at VDD - 0.25 V.
+
+The kept buffer settles in 6 to 9 us after a supply step, which leaves
+little room in a transient operating point of 10 us. The string's own 0.23%
+takes most of the 0.3% that the budget gives this line, so the line stands
+at 0.37%.
+
 3.5 Operating point
 -------------------
 
