@@ -12,7 +12,9 @@ show the fix. Figures in the failing cases are the review's estimates. DR16
 and DR17 come from a second reading of the plan, and both held when
 simulated. DR18 to DR22 come from the review of the revision that followed
 the first cut, again by hand calculation against the specification and the
-whole plan.
+whole plan. DR23 to DR30 come from the reviews of the revision after the
+drawn core and of its notch, all-pass and stopband additions, by reading
+and hand calculation, with nothing simulated.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +208,100 @@ whole plan.
        ss_1v62_m40 and ff_1v98_m40, outside CI (make ringdown-low). Not
        met: at ss_1v62_m40 6 samples latch and 6 oscillate, and a split in
        four did no better (design notes, section 2.7)
+   * - DR23
+     - The floor on R1's own threshold mismatch leaves out common-mode
+       leakage. At F0 = 0 each half-unit device carries about 3.6 G_F of
+       common-mode conductance, so an OTRA that passes 1% of its
+       common-mode current as differential current adds about 0.15 G_F of
+       random damping against G1 = 0.2 G_F at Q code 15. BP, F0 = 0, Q
+       code 15, ss_1v62_m40 latches or oscillates in 4 to 8 of 40 samples.
+     - Blocking
+     - The floor is stated on the net damping conductance of the band-pass
+       path, parked units are opened with both gates on VSS, and the OTRA
+       bench prints the random common-mode-to-differential fraction over
+       40 samples (0.2% sigma or less).
+     - Bench otra_dc, row otra_cm_leakage_sigma (0.895%, in signoff/pending).
+       The margin on net damping is not shown (damping_margin in
+       signoff/pending), and the parked halves stay on VB, because opening
+       them moved f0 by 4.5% between Q codes 7 and 8 (design notes, section
+       3.3). Run dr11_run
+   * - DR24
+     - OUT settles at OTRA3's DC input current error over G2, 157 mV a uA
+       at F0 = 0 and ss_1v62_m40, and the two input sinks of one OTRA
+       differ by about 1 uA, so about three quarters of 40 samples miss
+       VCM +- 50 mV with no latch at all.
+     - Lesser
+     - Settling is judged against each sample's own final point, and the
+       OTRA's DC input current error is held to 0.2 uA sigma.
+     - Bench otra_dc, row otra_input_current_sigma (2.34 uA, in
+       signoff/pending, design notes section 3.2), the power-up run (make
+       powerup, design notes section 3.8), and row out_offset_spread of the
+       mismatch run
+   * - DR25
+     - Correcting the notch through the band-pass Q raises q_bp at
+       ss_1v62_m40 from 1.125 to about 1.18 to 1.25, against 1.15.
+     - Blocking
+     - The band-pass Q is left alone, and the notch is corrected by a pair
+       of its own that only the notch and all-pass modes switch on.
+     - Rows notch_depth, q_bp and q_sweep_f0
+   * - DR26
+     - Input sinks cut to 1.3 times the common-mode current lower the
+       common-gate gm by 1.2 to 1.45 times, while more output idle raises
+       the integrator crossover by 1.25 to 1.45 times, and the integrator
+       gain margin is already -1.3 dB at ss_1v62_m40.
+     - Blocking
+     - Each sink keeps a floor that holds the input resonance at three
+       times the integrator loop's crossover at ss_1v62_m40, Cc of OTRA1
+       and OTRA3 scales with the output stage's gm, and the loop bench runs
+       at F0 = 0 and 31 before the supply is rebalanced.
+     - Bench otra (input_resonance_ratio) and the loops bench at F0 = 0 and
+       31, row otra_phase_margin. OTRA1's input resonance sits at 2.63 times
+       its loop crossover at ss_1v62_m40, already under the floor, so no
+       sink was lowered and no current was moved (design notes, section
+       3.2)
+   * - DR27
+     - The budget lines of the revision do not hold its targets. The f0
+       product weights the F units 1.06 times, the IDAC reference's NMOS
+       pair alone gives 0.7 to 1.0%, and OTRA3's input current error moves
+       f0 by 1.0 to 2.3%, so LP at the middle codes sits at 2.2 to 3.0%
+       against a 3% line.
+     - Lesser
+     - 0.94% per F unit, the IDAC's NMOS pair sized with its mirrors for
+       1.2% in all, and the OTRA input error carried as a measured line.
+     - Rows idac_spread, vaf_spread, otra_input_current_sigma and
+       f0_mismatch (design notes, sections 3.1, 3.2 and 3.4)
+   * - DR28
+     - A step inside R4A follows G1 and the Q code, while the notch residual
+       is a damping term fixed in 1/Q. A step set at typical, F0 = 16 and Q
+       code 7 gives 24 dB at Q code 0, 20 dB at code 11 and 10 dB at code 15.
+     - Blocking
+     - A correction pair from IN into OTRA1, gated by VAF and VB like an F
+       unit, on in notch and all-pass modes, and a second unit switched with
+       R4B for the all-pass.
+     - Row notch_depth, and benches notch and allpass at Q codes 0, 7 and 15
+       (make notch-record, design notes section 3.3)
+   * - DR29
+     - OTRA2's share of the Q error cancels in the notch but enters the
+       all-pass once, so a rule on the band-pass gain does not predict
+       either away from typical. At ss_1v62_m40 with both units sized at
+       typical the all-pass gain at f0 reaches +2.1 to +3.8 dB.
+     - Lesser
+     - The notch unit is sized from the notch depth at typical for 34 dB,
+       the all-pass unit from the centre of the all-pass gain's five-corner
+       spread, and both figures are recorded at every corner and at Q codes
+       0, 7 and 15.
+     - Benches notch and allpass at every corner and at Q codes 0, 7 and 15
+       (make notch-record, records/notch.toml, design notes section 3.3)
+   * - DR30
+     - OTRA2 does not integrate, so about 4 fF of net coupling from IN into
+       its inputs gives -32 dB at 30 MHz. The gate lines were the likely
+       path.
+     - Lesser
+     - A 10 to 100 MHz low-pass sweep prints the gate-line differences and
+       V(VCM) beside OUT, and the lines are bypassed to VB only if they
+       carry the floor.
+     - Row stopband_floor (bench lp_ac, no limit). The sweep shows VCM
+       carrying the floor, -29.5 dB against -37.1 and -32.8 dB on the
+       lines at 94.4 MHz on the extracted core, and a 3.2 pF bypass moved
+       it by 0.6 dB on the schematic core, so no bypass was built (design
+       notes, section 3.7)
