@@ -314,16 +314,18 @@ tolvan_otra   regulated common-gate inputs, boosted cascode mirror, 314 uA
               class-AB output, gain node G brought out (three)
 tolvan_pair   MOS-C half unit, nfet_01v8_lvt W=4.2 L=6 a device     none
 tolvan_core   three OTRAs, 26 half units (6 switched by Q[3]),      see OTRA
-              C1 = C2 = 20 units of 0.2 pF, Cc, Cp, 5 kOhm lead
-              in series with C2
+              correction pairs R10 and R11, C1 = C2 = 20 units of
+              0.2 pF, Cc, Cp, 5 kOhm lead in series with C2
 tolvan_modesw transmission gates to the gate lines, to VB (parked)  none
               or to VSS
 tolvan_dac_f0 32-tap res_high_po string on VB, fed by IDAC          10.8 uA
 tolvan_dac_q  16-tap res_high_po string from VB to VAF              0.5 uA
-tolvan_buffer two-stage buffer for VAF, VAQ and VB (three)          52 uA
+tolvan_buffer two-stage buffer for VAF, VAQ and VB (three), input   52 uA
+              pair W=320 L=3 for 0.24 mV of offset (sigma)
 tolvan_vcm    4/13 divider, class-AB buffer with RC damper          114 uA
-tolvan_bias   beta multiplier with start-up, strong-inversion IDAC  73 uA
-              reference, VB and VCG replicas
+tolvan_bias   beta multiplier with start-up, strong-inversion IDAC  78 uA
+              reference (pfet_01v8 mirrors, K = 4), VB and VCG
+              replicas
 tolvan_ctrl   combinational decode, sky130_fd_sc_hd cells           leakage
 ============= ===================================================== =========
 
