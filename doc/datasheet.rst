@@ -335,9 +335,10 @@ vcm) and the bias current from bench bias, all at tt_1v80_27.
 8 Layout
 ========
 
-The core is drawn by layout/core.py with klayout.db and measures 314 x 235 um
-(0.074 mm2). Each pair is a common-centroid ABBA group with a dummy at each
-end, the pairs share one array of seven rows, and C1, C2, Cc and Cp are
+The core is drawn by layout/core.py with klayout.db and measures 314 x 246 um
+(0.077 mm2). Each pair is a common-centroid ABBA group with a dummy at each
+end, the pairs share one array of seven rows, the correction pairs R10 and
+R11 have a row of their own, and C1, C2, Cc and Cp are
 arrays of one 10 x 10 um cap_mim_m3_1 unit. The gate lines run on metal 2
 beside the pair array, the OTRAs are stacked on the right, and the P and N
 trunks of each OTRA run side by side on metal 3. The layout is clean in
