@@ -63,7 +63,7 @@ make check    # tests, then signoff run on signoff/tolvan.toml and signoff/tolva
 
 The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice, Yosys (with read_slang), Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), Python 3 with numpy, pytest and klayout, and the SKY130 PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Rows not yet met and parts not yet built stand in signoff/pending, which CI prints after every run, so a run whose only failures are listed there ends SIGNOFF OPEN.
 
-`make layout` draws the core into build/layout/tolvan_core.gds, and doc/core_layout.png is its picture. Other targets are `make corners` (the main benches at every corner), `make dacs` (rewrites the two string DACs from scripts/dac_strings.py), `make modes` (the largest input per mode and Q code, datasheet section 3), `make ringdown-low` (band-pass at F0 = 0 and Q code 15 with 40 mismatch samples at both cold corners), `make model-maps` (f0 and Q of the Verilog-A model over every code and mode, into records/model_maps.toml), `make model-thd` (a 64-period spectrum of the model at 100 kHz with the pairs' distortion from bench pair_hd2, into records/model_thd.toml), `make ctrl-sim` (the Icarus benches of tolvan_ctrl), `make ctrl-flow` (tolvan_ctrl through the stock OpenROAD flow), `make plots` (the datasheet curves) and `make clean`.
+`make layout` draws the core into build/layout/tolvan_core.gds, and doc/core_layout.png is its picture. Other targets are `make corners` (the main benches at every corner), `make dacs` (rewrites the two string DACs from scripts/dac_strings.py), `make modes` (the largest input per mode and Q code, datasheet section 3), `make ringdown-low` (band-pass at F0 = 0 and Q code 15 with 40 mismatch samples at both cold corners), `make powerup` (a 10 us supply ramp in band-pass at F0 = 0 and Q code 15, at every corner and with 40 mismatch samples at both cold corners), `make notch-record` (notch depth and all-pass gain at Q codes 0, 7 and 15 at every corner, into records/notch.toml), `make model-maps` (f0 and Q of the Verilog-A model over every code and mode, into records/model_maps.toml), `make model-thd` (a 64-period spectrum of the model at 100 kHz with the pairs' distortion from bench pair_hd2, into records/model_thd.toml), `make ctrl-sim` (the Icarus benches of tolvan_ctrl), `make ctrl-flow` (tolvan_ctrl through the stock OpenROAD flow), `make plots` (the datasheet curves) and `make clean`.
 
 ## Layout of the repository
 
@@ -77,7 +77,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | scripts/ | f0 and Q fit, THD, ring-down, loop gain, model bench and code maps, logic benches and flow, logic netlist writer, DAC generator, plots, results table |
 | tests/ | pytest tests of the scripts, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | tolvan.toml (every row, whole circuit), tolvan_core.toml (the drawn core alone), the locked limits and the pending list |
-| records/ | configurations of the runs kept outside CI (make modes, make ringdown-low), and the model's code maps and THD record (make model-maps, make model-thd) |
+| records/ | configurations of the runs kept outside CI (make modes, make ringdown-low, make powerup, make notch-record), and the model's code maps and THD record (make model-maps, make model-thd) |
 | model/ | tolvan.va, the Verilog-A model, and its tap tables written by scripts/model_taps.py |
 | doc/ | datasheet, design review table, design notes |
 
