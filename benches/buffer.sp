@@ -84,12 +84,6 @@ op
 let offset_1v00 = 1000*(v(out) - v(inp))
 echo "offset_1v00_mv = $&offset_1v00"
 
-let vline = v(vdd) - 0.25
-alter vin dc=$&vline
-op
-let line_error = 1000*(v(out) - v(inp))
-echo "line_error_mv = $&line_error"
-
 let vtop = v(vdd) - 0.1
 alter vin dc=$&vtop
 op

@@ -55,7 +55,7 @@ Cwvaf   vaf     0     150f
 
 .control
 set num_threads=1
-save v(vb) v(vaf) v(vdd) v(idac) v(vbref) v(tapf) i(vidac)
+save v(vb) v(vaf) v(vdd) v(idac) i(vidac)
 let vsup = @vdd[dc]
 
 * code 16
@@ -64,16 +64,6 @@ let idac_ua   = 1e6 * i(vidac)
 let vaf_vb_mv = 1000 * (v(vaf) - v(vb))
 echo "idac_ua = $&idac_ua"
 echo "vaf_vb_mv = $&vaf_vb_mv"
-
-* string and line buffers apart
-let string_mv      = 1000 * (v(tapf) - v(vb))
-let tap_kohm       = 1e-3 * (v(tapf) - v(vb)) / i(vidac)
-let vaf_offset_mv  = 1000 * (v(vaf) - v(tapf))
-let vb_offset_mv   = 1000 * (v(vb) - v(vbref))
-echo "string_mv = $&string_mv"
-echo "tap_kohm = $&tap_kohm"
-echo "vaf_offset_mv = $&vaf_offset_mv"
-echo "vb_offset_mv = $&vb_offset_mv"
 
 * code 31
 alter Vfs3 dc = $&vsup

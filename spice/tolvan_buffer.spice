@@ -29,38 +29,31 @@ Xbo3    bo2   VBN   bo3   VSS  sky130_fd_pr__nfet_01v8      W=4    L=2   ad=1.16
 Xbo4    bo3   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8      W=4    L=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * PMOS gate biases
-Xpb     vpb   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8      W=12   L=20  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ half of a fold source
-Rcas    VDD   pcs   VSS        sky130_fd_pr__res_high_po_0p35     L=170                                         $ fold sources and cascodes saturated at VDD - 0.25 V in
+Xpb     vpb   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8      W=12   L=12  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ half of a fold source
+Rcas    VDD   pcs   VSS        sky130_fd_pr__res_high_po_0p35     L=147                                         $ 0.4 V of drain room for the fold sources
 Xpc     vpc   vpc   pcs   VDD  sky130_fd_pr__pfet_01v8_lvt  W=8    L=1   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ replica of a cascode
 Xpo     vpo   vpo   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  W=10   L=1   ad=2.9   as=2.9   pd=20.58  ps=20.58   $ 1/17 of the output source
 
 * input pair
-* The offset sigma is about 0.22 mV at ss, 1.62 V, 27 C, of which the pair
-* gives 0.15 mV and the fold sources 0.15 mV. Longer fold sources would cut
-* theirs, but the gate area on vpb then slows the start-up past 10 us.
-X1      f1    INN   tail  VSS  sky130_fd_pr__nfet_01v8      W=320  L=3   ad=92.8  as=92.8  pd=640.6  ps=640.6   $ area for 0.11 mV dVt sigma a device
-X2      f2    INP   tail  VSS  sky130_fd_pr__nfet_01v8      W=320  L=3   ad=92.8  as=92.8  pd=640.6  ps=640.6   $ area for 0.11 mV dVt sigma a device
+X1      f1    INN   tail  VSS  sky130_fd_pr__nfet_01v8      W=80   L=2   ad=23.2  as=23.2  pd=160.6  ps=160.6   $ area for 0.4 mV offset sigma
+X2      f2    INP   tail  VSS  sky130_fd_pr__nfet_01v8      W=80   L=2   ad=23.2  as=23.2  pd=160.6  ps=160.6   $ area for 0.4 mV offset sigma
 
 * fold sources and cascodes
-Xp1     f1    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8      W=24   L=20  ad=6.96  as=6.96  pd=48.58  ps=48.58   $ long for a low gm, small for a fast vpb
-Xp2     f2    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8      W=24   L=20  ad=6.96  as=6.96  pd=48.58  ps=48.58   $ long for a low gm, small for a fast vpb
+Xp1     f1    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8      W=24   L=12  ad=6.96  as=6.96  pd=48.58  ps=48.58   $ low gm and large area for offset
+Xp2     f2    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8      W=24   L=12  ad=6.96  as=6.96  pd=48.58  ps=48.58   $ low gm and large area for offset
 Xc1     d3    vpc   f1    VDD  sky130_fd_pr__pfet_01v8_lvt  W=8    L=1   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ low Vt keeps vpc above the sinks at 1.62 V
 Xc2     y     vpc   f2    VDD  sky130_fd_pr__pfet_01v8_lvt  W=8    L=1   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ low Vt keeps vpc above the sinks at 1.62 V
 
 * bottom mirror
-X3a     d3    d3    m3a   VSS  sky130_fd_pr__nfet_01v8      W=6    L=15  ad=1.74  as=1.74  pd=12.58  ps=12.58    $ acts as L=45 for a low gm
-X3b     m3a   d3    m3b   VSS  sky130_fd_pr__nfet_01v8      W=6    L=15  ad=1.74  as=1.74  pd=12.58  ps=12.58
-X3c     m3b   d3    VSS   VSS  sky130_fd_pr__nfet_01v8      W=6    L=15  ad=1.74  as=1.74  pd=12.58  ps=12.58
-X4a     y     d3    m4a   VSS  sky130_fd_pr__nfet_01v8      W=6    L=15  ad=1.74  as=1.74  pd=12.58  ps=12.58    $ acts as L=45 for a low gm
-X4b     m4a   d3    m4b   VSS  sky130_fd_pr__nfet_01v8      W=6    L=15  ad=1.74  as=1.74  pd=12.58  ps=12.58
-X4c     m4b   d3    VSS   VSS  sky130_fd_pr__nfet_01v8      W=6    L=15  ad=1.74  as=1.74  pd=12.58  ps=12.58
+X3      d3    d3    VSS   VSS  sky130_fd_pr__nfet_01v8      W=4    L=10  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ high Vov for a small offset share
+X4      y     d3    VSS   VSS  sky130_fd_pr__nfet_01v8      W=4    L=10  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ high Vov for a small offset share
 
 * output stage
 X5      OUT   y     VSS   VSS  sky130_fd_pr__nfet_01v8      W=10   L=1   ad=2.9   as=2.9   pd=20.58  ps=20.58   $ sinks the f0 string current
 X6      OUT   vpo   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  W=170  L=1   ad=49.3  as=49.3  pd=340.6  ps=340.6   $ 36 uA, low Vov to reach VDD - 0.1 V
 
 * compensation
-Rz      OUT   z     VSS        sky130_fd_pr__res_high_po_0p35     L=33                                          $ zero near crossover offsets the input pair load
+Rz      OUT   z     VSS        sky130_fd_pr__res_high_po_0p35     L=12
 Xcc     z     y                sky130_fd_pr__cap_mim_m3_1   W=40   L=40
 
 * wire loads
