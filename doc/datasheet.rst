@@ -320,8 +320,7 @@ tolvan_modesw transmission gates to the gate lines, to VB (parked)  none
               or to VSS
 tolvan_dac_f0 32-tap res_high_po string on VB, fed by IDAC          10.8 uA
 tolvan_dac_q  16-tap res_high_po string from VB to VAF              0.5 uA
-tolvan_buffer two-stage buffer for VAF, VAQ and VB (three), input   52 uA
-              pair W=320 L=3 for 0.24 mV of offset (sigma)
+tolvan_buffer two-stage buffer for VAF, VAQ and VB (three)          52 uA
 tolvan_vcm    4/13 divider, class-AB buffer with RC damper          114 uA
 tolvan_bias   beta multiplier with start-up, strong-inversion IDAC  78 uA
               reference (pfet_01v8 mirrors, K = 4), VB and VCG

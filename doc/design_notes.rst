@@ -827,7 +827,7 @@ VAF - VB and the tap resistance 0.23%, together 0.89% beyond IDAC. A 1 mV
 gate step on each device named the contributors: the input pair 0.37 mV,
 the fold sources 0.26 mV, the mirror 0.23 mV and the cascodes 0.04 mV.
 
-The input pair went from W = 80, L = 2 to W = 320, L = 3, the fold sources
+In the trial the input pair went from W = 80, L = 2 to W = 320, L = 3, the fold sources
 from L = 12 to L = 20, and the mirror to three W = 6, L = 15 devices in series
 a side. Rz went from L = 12 to L = 33, since without it the larger pair cost
 about 30 degrees of margin. The VAF buffer's offset fell from 0.588 to
@@ -852,10 +852,15 @@ transient fallback of about 10 us, they were still dead (loop gain -82 dB at
 to 0.174 mV, but took over 9 us to start, and at ff_1v98_m40 the fold source
 left saturation with the input at VDD - 0.25 V.
 
-The kept buffer settles in 6 to 9 us after a supply step, which leaves
-little room in a transient operating point of 10 us. The string's own 0.23%
-takes most of the 0.3% that the budget gives this line, so the line stands
-at 0.37%.
+This buffer settles in 6 to 9 us after a supply step, which leaves little
+room in a transient operating point of 10 us. In the clean-clone CI run of
+0e0044c, the first with it in the whole circuit, the ring-down Q at Q code
+15 read 10.0 at ss_1v62_m40 and 7.25 at ss_1v62_85 (row ringdown_q_max,
+6.5 or less), against 6.39 at ss_1v62_m40 with the landed buffer and every
+other change of this revision (study run of bench ringdown). The buffer was
+therefore returned to its landed sizes, and the line stands at 0.89%. The
+string's own 0.23% takes most of the 0.3% that the budget gives this line,
+so a buffer that meets it must also start within a few microseconds.
 
 3.5 Operating point
 -------------------
