@@ -971,3 +971,28 @@ buffer's rising output impedance) carries the input's current. The
 bypass was not kept. A lower floor needs VCM held at high frequency (a
 decoupling capacitor on VCM or a source that returns to a quiet reference),
 which is not part of this revision.
+
+3.9 f0 mismatch
+---------------
+
+Row f0_mismatch was run in two clean-clone CI runs of this revision, 40
+samples at ss, 1.62 V and 27 C, low-pass at the middle codes. Both are
+attempts on the row after the core revision of section 2.
+
+**Attempt 2, the f0 reference of section 3.1 and the buffer trial of section
+3.4** (CI run of 0e0044c). Three samples gave no second-order fit (12, 28 and
+39, one with OUT latched 1.08 V from VCM), the worst measured sample was
+19.2% (sample 37) and the next 10.9%. The ring-down row failed in that run,
+and the buffer trial was taken out.
+
+**Attempt 3, the f0 reference of section 3.1 with the landed buffers** (CI
+run of 08d5777). Of 40 samples, 37 gave a shift of 9.79% or less, with a
+mean magnitude of 3.75% and an rms of 4.66%. Sample 13 read 333.7% and
+samples 18 and 25 gave no fit, sample 25 with OUT latched 1.08 V from VCM.
+All three come from ngspice's transient operating point, which leaves some
+samples in a wrong state (section 3.5). The DC offset of OUT over the 38
+samples whose fit ran has a sigma of 90 mV (mean +10 mV), which is OTRA3's
+input current error of section 3.2 over the pairs at the middle code.
+
+Without the three samples the row would hold, so what is short is the
+operating point and not the spread of f0. The row stays open.
