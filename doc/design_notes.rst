@@ -991,8 +991,9 @@ mean magnitude of 3.75% and an rms of 4.66%. Sample 13 read 333.7% and
 samples 18 and 25 gave no fit, sample 25 with OUT latched 1.08 V from VCM.
 All three come from ngspice's transient operating point, which leaves some
 samples in a wrong state (section 3.5). The DC offset of OUT over the 38
-samples whose fit ran has a sigma of 90 mV (mean +10 mV), which is OTRA3's
-input current error of section 3.2 over the pairs at the middle code.
+samples whose fit ran has a sigma of 90 mV (mean +10 mV), of the size that
+OTRA3's input current error of section 3.2 (2.07 uA sigma) gives over the
+pairs' conductance at the middle code (about 20 uS).
 
 Without the three samples the row would hold, so what is short is the
 operating point and not the spread of f0. The row stays open.
