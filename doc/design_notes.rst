@@ -997,3 +997,19 @@ pairs' conductance at the middle code (about 20 uS).
 
 Without the three samples the row would hold, so what is short is the
 operating point and not the spread of f0. The row stays open.
+
+3.10 Ring-down Q at Q code 15
+-----------------------------
+
+Row ringdown_q_max (6.5 or less) read 6.74 at tt_1v80_27 and F0 = 0 in the
+clean-clone CI run of 08d5777, from a ring at 0.485 MHz, the low-pass f0 of
+that code. With the rebuilt f0 reference of section 3.1 the operating
+points of bench ringdown at F0 = 0 and 16 converge by source stepping at
+that corner, where every one had come from ngspice's transient fallback
+before. The same deck with the landed tolvan_bias read 4.32 at F0 = 0 from
+the fallback. At ss_1v62_m40 a study run that put the step at 12 us instead
+of 2 us, so that the fallback state has longer to settle, read 7.89 at F0 = 0
+against 4.93. The ring-down rows were therefore met before from starting
+states that had not settled, and the band-pass Q at Q code 15 and F0 = 0 is
+higher than the landed figures showed. The row stays open (signoff/pending),
+and no attempt on the Q itself has been made yet.
