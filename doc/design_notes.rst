@@ -1007,9 +1007,10 @@ that code. With the rebuilt f0 reference of section 3.1 the operating
 points of bench ringdown at F0 = 0 and 16 converge by source stepping at
 that corner, where every one had come from ngspice's transient fallback
 before. The same deck with the landed tolvan_bias read 4.32 at F0 = 0 from
-the fallback. At ss_1v62_m40 a study run that put the step at 12 us instead
-of 2 us, so that the fallback state has longer to settle, read 7.89 at F0 = 0
-against 4.93. The ring-down rows were therefore met before from starting
+the fallback. At ss_1v62_m40, on a tree that still had the wider OTRA sinks
+of section 3.2, a study run that put the step at 12 us instead of 2 us, so
+that the fallback state has longer to settle, read 7.89 at F0 = 0 against
+4.93 from the same tree with the step at 2 us. The ring-down rows were therefore met before from starting
 states that had not settled, and the band-pass Q at Q code 15 and F0 = 0 is
 higher than the landed figures showed. The row stays open (signoff/pending),
 and no attempt on the Q itself has been made yet.
