@@ -34,7 +34,7 @@ def read_limits(paths):
             raise TableError(f"{path}: {error}") from error
         corners += [corner["name"] for corner in data.get("corner", [])]
         for spec in data.get("spec", []):
-            if "min" not in spec and "max" not in spec:
+            if "min" not in spec and "max" not in spec and not spec.get("stretch"):
                 raise TableError(f"row {spec.get('name')} has no limit")
             rows[spec["name"]] = (spec.get("min"), spec.get("max"))
     if not corners or not rows:
@@ -43,8 +43,13 @@ def read_limits(paths):
 
 
 def shortfall(value, limits):
-    """How far a figure lies towards failing: positive outside the limits."""
+    """How far a figure lies towards failing: positive outside the limits.
+
+    A stretch row printed with no limit shows its greatest figure.
+    """
     low, high = limits
+    if low is None and high is None:
+        return value
     terms = []
     if low is not None:
         terms.append(low - value)

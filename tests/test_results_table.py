@@ -33,6 +33,11 @@ name = "q"
 figure = "bp.q"
 min = 0.85
 max = 1.15
+
+[[spec]]
+name = "floor"
+figure = "ac.floor_db"
+stretch = true
 """
 
 
@@ -56,6 +61,8 @@ def limits(tmp_path):
     ("q", 0.80, 1.10, 0.80),
     ("q", 1.10, 0.80, 0.80),
     ("q", 1.30, 0.90, 1.30),
+    ("floor", -30.0, -26.0, -26.0),
+    ("floor", -26.0, -30.0, -26.0),
 ])
 def test_worst(limits, name, first, second, expected):
     _, rows = results_table.read_limits([limits])
@@ -101,3 +108,14 @@ def test_missing_files_fail(tmp_path, limits):
     no_limits = subprocess.run([sys.executable, script, str(values), "--limits", str(tmp_path / "none.toml")],
                                capture_output=True, text=True)
     assert no_limits.returncode != 0
+
+
+# A row with no limit is refused unless it is a stretch row
+def test_row_without_limit_fails(tmp_path):
+    path = write(tmp_path, "bad.toml", LIMITS + """
+[[spec]]
+name = "bare"
+figure = "ac.bare"
+""")
+    with pytest.raises(results_table.TableError):
+        results_table.read_limits([path])
