@@ -75,7 +75,8 @@ def read_values(path, corners):
     if not records or "row" not in records[0] or "where" not in records[0] or "value" not in records[0]:
         raise TableError(f"{path}: not a values table")
     for record in records:
-        corner = record["where"].split()[0]
+        # A statistic row reads "ss_1v62_m40, sigma of 40 samples"
+        corner = record["where"].split()[0].rstrip(",")
         if corner not in corners:
             raise TableError(f"{path}: unknown corner in '{record['where']}'")
         try:

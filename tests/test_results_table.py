@@ -74,14 +74,15 @@ def test_table_places_corners(tmp_path, limits):
                    "gain,tt_1v80_27,30.5,dB,schematic\n"
                    "gain,ss_1v62_m40,21.25,dB,schematic\n"
                    "error,ss_1v62_m40 temp=27 sample 3,4.5,%,schematic\n"
-                   "error,ss_1v62_m40 temp=27 sample 4,0.5,%,schematic\n")
+                   "error,ss_1v62_m40 temp=27 sample 4,0.5,%,schematic\n"
+                   "q,\"ss_1v62_m40, sigma of 40 samples\",1.2,,schematic\n")
     corners, rows = results_table.read_limits([limits])
     text = results_table.render(corners, rows, results_table.read_values(values, corners))
     lines = text.splitlines()
     assert lines[1].split() == ["Row", "tt_1v80_27", "ss_1v62_m40"]
     assert lines[3].split() == ["gain", "30.5", "21.25"]
     assert lines[4].split() == ["error", "-", "4.5"]
-    assert all(not line.startswith("q ") for line in lines)
+    assert lines[5].split() == ["q", "-", "1.2"]
 
 
 @pytest.mark.parametrize("text", [
