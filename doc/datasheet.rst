@@ -165,7 +165,7 @@ fast   2.91 ns      0.34 ns
 =============
 
 The figures below were made by ``signoff run signoff/tolvan.toml`` in the CI
-run on a clean clone of commit d407ab1 on 2026-12-24 at the five corners of
+run on a clean clone of commit 08d5777 on 2026-12-25 at the five corners of
 section 3, with the core as its Magic extraction and the other blocks as
 schematics with estimated wire loads. Bench loops probes the core's
 schematic. Row model_f0 compares the Verilog-A model of section 10 with that
@@ -174,93 +174,120 @@ and as the block routed by the stock OpenROAD flow. f0 and Q are the poles
 of a second-order fit to each response. The worst corner is named in each
 row, and rows marked own are the project's additions to the specification.
 
-=================== ========================== ======================= ===================== ========
-Row                 Limit                      Worst figure            At                    Status
-=================== ========================== ======================= ===================== ========
-main_f0_typical     0.9 to 1.1 MHz             1.044 MHz               tt_1v80_27            met
-main_rejection      20 dB or more              29.8 dB                 ff_1v98_m40           met
-f0_reach_low        0.8 MHz or less            0.689 MHz               ff_1v98_m40           met
-f0_reach_high       1.25 MHz or more           1.432 MHz               ss_1v62_m40           met
-f0_mismatch         10% or less, 40 samples    76.3%, 6 over 10%       ss, 1.62 V, 27 C      missed
-thd_1v62            -40 dBc or less            -38.9 dBc               ss_1v62_m40, 1.62 V   missed
-q_bp                0.85 to 1.15               1.125                   ss_1v62_m40           met
-q_sweep_f0          3% or less                 0.40%                   tt_1v80_27            met
-notch_depth         30 dB or more              18.3 dB                 tt_1v80_27            missed
-supply_current      1.3 mA or less             1.273 mA                tt_1v80_27            met
-otra_phase_margin   45 deg or more             51.2 deg                ss_1v62_85            met
-buffer_phase_margin 45 deg or more             68.6 deg                ff_1v98_m40           met
-bias_start          2 uA or more               6.80 uA                 ss_1v62_m40           met
-thd_1v80_stretch    -50 dBc or less, stretch   -51.4 dBc               tt_1v80_27            met
-noise_stretch       250 uVrms or less, stretch 1798 uVrms              tt_1v80_27            missed
-model_f0            3% or less (model)         1.67%                   ff_1v98_85            met
-logic_bench         0 failures                 0                       (logic)               met
-logic_reset         0 unknown outputs          0                       (logic)               met
-logic_routed        0 violations               0                       (logic)               met
-logic_slack         0 ns or more               0.34 ns                 fast corner, hold     met
-ringdown_q_min      3.5 or more, own           4.05                    ss_1v62_85            met
-ringdown_q_max      6.5 or less, own           6.49                    ss_1v62_m40           met
-vcm_notch_ripple    5 mVpp or less, own        2.91 mVpp               ss_1v62_m40           met
-=================== ========================== ======================= ===================== ========
+======================== ========================== ======================= ===================== ========
+Row                      Limit                      Worst figure            At                    Status
+======================== ========================== ======================= ===================== ========
+main_f0_typical          0.9 to 1.1 MHz             1.031 MHz               tt_1v80_27            met
+main_rejection           20 dB or more              30.3 dB                 ff_1v98_85            met
+f0_reach_low             0.8 MHz or less            0.649 MHz               ff_1v98_85            met
+f0_reach_high            1.25 MHz or more           1.426 MHz               ss_1v62_m40           met
+f0_mismatch              10% or less, 40 samples    333.7% in one sample,   ss, 1.62 V, 27 C      missed
+                                                    two with no fit
+thd_1v62                 -40 dBc or less            -38.9 dBc               ss_1v62_m40, 1.62 V   missed
+q_bp                     0.85 to 1.15               1.126                   ss_1v62_m40           met
+q_sweep_f0               3% or less                 0.38%                   tt_1v80_27            met
+notch_depth              30 dB or more              51.7 dB                 tt_1v80_27            met
+supply_current           1.3 mA or less             1.278 mA                tt_1v80_27            met
+otra_phase_margin        45 deg or more             51.2 deg                ss_1v62_85            met
+buffer_phase_margin      45 deg or more             67.7 deg                ff_1v98_m40           met
+bias_start               2 uA or more               6.80 uA                 ss_1v62_m40           met
+thd_1v80_stretch         -50 dBc or less, stretch   -51.3 dBc               tt_1v80_27            met
+noise_stretch            250 uVrms or less, stretch 1812 uVrms              tt_1v80_27            missed
+model_f0                 3% or less (model)         1.74%                   ff_1v98_85            met
+logic_bench              0 failures                 0                       (logic)               met
+logic_reset              0 unknown outputs          0                       (logic)               met
+logic_routed             0 violations               0                       (logic)               met
+logic_slack              0 ns or more               0.34 ns                 fast corner, hold     met
+ringdown_q_min           3.5 or more, own           4.04                    ss_1v62_85            met
+ringdown_q_max           6.5 or less, own           6.74                    tt_1v80_27            missed
+vcm_notch_ripple         5 mVpp or less, own        3.00 mVpp               ss_1v62_m40           met
+stopband_floor           none, own                  -26.1 dB                ss_1v62_m40           measured
+idac_spread              1.2% or less, own          0.79%                   ss, 1.62 V, 27 C      met
+vaf_spread               1.2% or less, own, stretch 1.19%                   ss, 1.62 V, 27 C      met
+idac_room                150 mV or more, own        158.9 mV                ss_1v62_85            met
+otra_input_current_sigma 0.2 uA or less, own        2.07 uA                 ss_1v62_m40           missed
+otra_cm_leakage_sigma    0.2% or less, own          0.94%                   ss_1v62_m40           missed
+otra_dc_known_answer     0.95 to 1.05 uA, own       1.02 uA                 ss_1v62_m40           met
+out_offset_spread        none, own, stretch         not measured            ss, 1.62 V, 27 C      see below
+======================== ========================== ======================= ===================== ========
 
 The figure of every row at each corner is given in the following table,
 written by scripts/results_table.py from the run's values. Where a row has
-more than one figure at a corner, the one nearest its limit is shown. The
-mismatch row is run at ss, 1.62 V and 27 C, and is printed under
-ss_1v62_m40, the corner whose process and supply it shares.
+more than one figure at a corner, the one nearest its limit is shown, and
+for a row with no limit the greatest. The mismatch rows are run at ss, 1.62 V
+and 27 C, and are printed under ss_1v62_m40, the corner whose process and
+supply they share. Rows f0_mismatch and out_offset_spread gave no figure,
+because in two of the 40 samples the fit of the response failed.
 
-=================== ========== =========== ========== =========== ==========
-Row                 tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85
-=================== ========== =========== ========== =========== ==========
-f0_reach_low        0.4981     0.3274      0.351      0.6891      0.6415
-f0_reach_high       2.247      1.432       1.529      3.142       2.861
-f0_mismatch         -          76.27       -          -           -
-thd_1v62            -51.12     -38.94      -47.29     -48.75      -47.56
-thd_1v80_stretch    -51.44     -           -          -           -
-noise_stretch       1798       -           -          -           -
-q_bp                0.9514     1.125       0.9614     0.9627      0.9582
-q_sweep_f0          0.4002     -           -          -           -
-notch_depth         18.26      -           -          -           -
-supply_current      1.273      -           -          -           -
-main_f0_typical     1.044      -           -          -           -
-main_rejection      32.27      31.08       34.27      29.84       30.44
-otra_phase_margin   54.96      60.78       51.21      61.35       52.27
-buffer_phase_margin 73.85      75.59       78.77      68.59       70
-bias_start          10         6.798       9.021      10.74       14.51
-model_f0            0.1399     1.177       0.5898     1.201       1.67
-logic_bench         0          -           -          -           -
-logic_reset         0          -           -          -           -
-logic_routed        0          -           -          -           -
-logic_slack         0.3415     -           -          -           -
-ringdown_q_min      4.053      4.062       4.052      4.605       4.838
-ringdown_q_max      4.44       6.494       6.485      6.187       6.49
-vcm_notch_ripple    1.167      2.908       1.496      0.8932      1.679
-=================== ========== =========== ========== =========== ==========
+======================== ========== =========== ========== =========== ==========
+Row                      tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85
+======================== ========== =========== ========== =========== ==========
+f0_reach_low             0.4916     0.3256      0.3514     0.6476      0.6492
+f0_reach_high            2.203      1.426       1.532      2.93        2.901
+thd_1v62                 -50.96     -38.89      -47.3      -48.32      -47.1
+thd_1v80_stretch         -51.35     -           -          -           -
+noise_stretch            1812       -           -          -           -
+q_bp                     0.9528     1.126       0.9612     0.971       0.9568
+q_sweep_f0               0.3773     -           -          -           -
+notch_depth              51.7       -           -          -           -
+supply_current           1.278      -           -          -           -
+main_f0_typical          1.031      -           -          -           -
+main_rejection           32.45      31.14       34.37      30.68       30.27
+otra_phase_margin        55.12      60.77       51.22      62.1        52.15
+buffer_phase_margin      72.96      74.76       77.43      67.71       68.94
+bias_start               10         6.798       9.021      10.74       14.51
+model_f0                 0.2616     0.7272      0.4629     1.34        1.741
+logic_bench              0          -           -          -           -
+logic_reset              0          -           -          -           -
+logic_routed             0          -           -          -           -
+logic_slack              0.3432     -           -          -           -
+ringdown_q_min           4.093      4.536       4.044      4.428       4.798
+ringdown_q_max           6.737      6.394       6.497      5.507       6.494
+vcm_notch_ripple         1.207      2.995       1.548      0.9183      1.747
+stopband_floor           -27.72     -26.11      -26.4      -28.73      -29.6
+idac_spread              -          0.0079      -          -           -
+vaf_spread               -          0.01193     -          -           -
+idac_room                252.8      191.9       158.9      372.2       268.5
+otra_input_current_sigma -          2.074       -          -           -
+otra_cm_leakage_sigma    -          0.9412      -          -           -
+otra_dc_known_answer     -          1.02        -          -           -
+======================== ========== =========== ========== =========== ==========
 
-At typical the low-pass f0 is 0.498, 1.046 and 2.25 MHz at codes 0, 16 and
-31 (bench lp_ac), and the band-pass Q at code 7 is 0.951 (bench bp_q).
+At typical the low-pass f0 is 0.492, 1.034 and 2.20 MHz at codes 0, 16 and
+31 (bench lp_ac), and the band-pass Q at code 7 is 0.953 (bench bp_q).
+
+In the mismatch run, 37 of the 40 samples gave an f0 shift of 9.79% or less
+(mean magnitude 3.75%, rms 4.66%). Sample 13 read 333.7%, and samples 18 and
+25 gave no fit, 25 with OUT 1.08 V from VCM. All three start from ngspice's
+transient operating point in a wrong state. Over the 38 samples whose fit
+ran, the DC offset of OUT from VCM at the middle codes has a sigma of 90 mV
+and a mean of +10 mV. Over 40 samples at ss, 1.62 V and 27 C the IDAC
+current spreads 0.79% and VAF - VB 1.19% (sigma over mean, bench idac).
 
 The rows that are missed are listed in the following table with their best
 figure and their cause. The attempts made on each are kept in
 doc/design_notes.rst, and each row stands in signoff/pending.
 
-============= ===================== ==========================================================
-Row           Best figure           Cause
-============= ===================== ==========================================================
-thd_1v62      -38.9 dBc at          Crossover in the class-AB output stage of the OTRAs,
-              ss_1v62_m40           which idles at 20.7 uA there against 37.3 uA at typical.
-                                    Doubling it gave -46.4 dBc on the schematic core but
-                                    1.40 mA of supply at typical (section 2.8 of the notes).
-notch_depth   18.3 dB               The lead resistor in series with C2 and the balance pair
-                                    R9 shift the band-pass path in gain and phase at f0,
-                                    which the notch needs exact (section 2.4).
-f0_mismatch   76.3% in one sample,  The operating point of a sample is not unique (the
-              6 of 40 over 10%      whole-circuit operating point needs ngspice's transient
-                                    fallback), and large DC offsets from the OTRA input
-                                    branches over the pair conductance are suspected.
-noise_stretch 1798 uVrms            The boosters of the regulated OTRA inputs and their loads
-              (stretch)             make 83% of one OTRA's output noise (bench otra at
-                                    tt_1v80_27).
-============= ===================== ==========================================================
+======================== ===================== ==========================================================
+Row                      Best figure           Cause
+======================== ===================== ==========================================================
+f0_mismatch              37 of 40 within       Three samples start from a transient operating point in a
+                         9.79%                 wrong state (sections 3.5 and 3.9 of the notes).
+thd_1v62                 -38.9 dBc at          Crossover in the class-AB output stage of the OTRAs,
+                         ss_1v62_m40           which idles at 20.7 uA there against 37.3 uA at typical.
+                                               Doubling it gave -46.4 dBc on the schematic core but
+                                               1.40 mA of supply at typical (section 2.8 of the notes).
+ringdown_q_max           6.74 at tt_1v80_27    The operating point at F0 = 0 now converges by source
+                                               stepping, and the settled band-pass Q at Q code 15 is
+                                               higher than earlier runs from unsettled states showed
+                                               (section 3.10).
+otra_input_current_sigma 2.07 uA               The boosters' input offset and the input mirror
+                                               (section 3.2).
+otra_cm_leakage_sigma    0.94%                 The input mirror's ratio error (section 3.2).
+noise_stretch            1812 uVrms            The boosters of the regulated OTRA inputs and their loads
+                         (stretch)             make 83% of one OTRA's output noise (bench otra at
+                                               tt_1v80_27).
+======================== ===================== ==========================================================
 
 6 Curves
 ========
