@@ -59,7 +59,7 @@ OUT        output     filter output, referred to VCM
 VCM        output     signal ground, 4/13 of VDD, and the return of IN
 EN         input      high to run, low for power-down with every switch open
 MODE[2:0]  input      response, table in section 4
-F0[4:0]    input      f0 code, 0.50 to 2.25 MHz at typical, 5.0% a step
+F0[4:0]    input      f0 code, 0.49 to 2.20 MHz at typical, 5.0% a step
 Q[3:0]     input      Q code, table in section 4
 ========== ========== ========================================================
 
@@ -315,8 +315,8 @@ tt_1v80_27 on the extracted core, from the same run).
 .. image:: bp_q_codes.png
 
 The notch response at the middle codes is shown below (bench notch at
-tt_1v80_27 on the extracted core, from the same run). Its depth of 18.3 dB
-misses the specification, as section 5 gives.
+tt_1v80_27 on the extracted core, from the same run). The correction pair
+R10 is on, and the depth is 51.7 dB in the CI run of section 5.
 
 .. image:: notch_response.png
 
