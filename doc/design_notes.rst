@@ -972,6 +972,30 @@ bypass was not kept. A lower floor needs VCM held at high frequency (a
 decoupling capacitor on VCM or a source that returns to a quiet reference),
 which is not part of this revision.
 
+3.8 Power-up record
+-------------------
+
+``make powerup`` runs bench powerup (section 3.6) at every corner without
+mismatch and over 40 samples at ss_1v62_m40 and ff_1v98_m40, band-pass at
+F0 = 0 and Q code 15, on the extracted core, with the design of the CI run
+of 08d5777. The settling error is the largest distance of OUT from its own
+final point (the mean from 55 to 60 us) between 50 and 60 us, and the tail
+is the movement of OUT from 55 to 60 us. The corners gave the following.
+
+============ ============ ========== ========== ============= =============
+Corner       Final point  Settling   Tail       Least VAF-VB  Least VAQ-VB
+============ ============ ========== ========== ============= =============
+tt_1v80_27   +0.07 mV     0.008 mV   0.004 mVpp -190 mV       -196 mV
+ss_1v62_m40  -5.58 mV     1.05 mV    0.68 mVpp  -379 mV       -417 mV
+ss_1v62_85   -3.02 mV     0.044 mV   0.026 mVpp -73 mV        -93 mV
+ff_1v98_m40  +2.72 mV     0.001 mV   0.002 mVpp -247 mV       -260 mV
+ff_1v98_85   +2.90 mV     0.000 mV   0.000 mVpp -92 mV        -87 mV
+============ ============ ========== ========== ============= =============
+
+Every corner settles within 50 mV of its own final point by 50 us, but the
+gate lines fall below VB during the ramp at every corner, most at the cold
+ones. @MISMATCH
+
 3.9 f0 mismatch
 ---------------
 
