@@ -994,7 +994,27 @@ ff_1v98_85   +2.90 mV     0.000 mV   0.000 mVpp -92 mV        -87 mV
 
 Every corner settles within 50 mV of its own final point by 50 us, but the
 gate lines fall below VB during the ramp at every corner, most at the cold
-ones. @MISMATCH
+ones.
+
+The 40-sample runs are summarised in the following table. A sample is
+counted at a rail when its final point lies more than 0.9 V from VCM, and as
+oscillating when its tail exceeds 5 mVpp.
+
+============ ======= ============ ========= ===================== ==============
+Corner       Samples At the rail  Ringing   Settled, final points Least VAF-VB
+============ ======= ============ ========= ===================== ==============
+ss_1v62_m40  40      9            7         24, -479 to +174 mV   -544 mV
+ff_1v98_m40  40      3            7         30, -586 to +269 mV   -371 mV
+============ ======= ============ ========= ===================== ==============
+
+At ss_1v62_m40, 5 of the 7 ringing samples miss the 50 mV settling line,
+and at ff_1v98_m40 all 7 do (the worst 1144 mV). The samples at the rail
+are settled there, so they pass the settling line and fail the rail test.
+The run therefore fails both parts of the test at both corners. The spread
+of the settled final points is OTRA3's input current error over G2 at
+F0 = 0 (DR24), and the latched and ringing samples are those whose net
+damping at Q code 15 is negative (DR23), which neither the line order nor a
+hold would change.
 
 3.9 f0 mismatch
 ---------------
