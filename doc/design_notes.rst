@@ -1011,10 +1011,10 @@ At ss_1v62_m40, 5 of the 7 ringing samples miss the 50 mV settling line,
 and at ff_1v98_m40 all 7 do (the worst 1144 mV). The samples at the rail
 are settled there, so they pass the settling line and fail the rail test.
 The run therefore fails both parts of the test at both corners. The spread
-of the settled final points is OTRA3's input current error over G2 at
-F0 = 0 (DR24), and the latched and ringing samples are those whose net
-damping at Q code 15 is negative (DR23), which neither the line order nor a
-hold would change.
+of the settled final points is of the size that OTRA3's input current error
+over G2 at F0 = 0 gives (DR24). By DR23 the latched and ringing samples
+should be those whose net damping at Q code 15 is negative, which neither
+the line order nor a hold would change, but no run has shown that yet.
 
 3.9 f0 mismatch
 ---------------
