@@ -296,10 +296,10 @@ The low-pass response at the lowest, middle and highest f0 codes is shown
 below (bench lp_ac at tt_1v80_27 on the extracted core, run by ``make plots``
 with ``signoff sim``). Above about 10 MHz the response rises to a floor.
 Bench lp_ac prints it as row stopband_floor, the highest gain from 10 to
-100 MHz at the middle codes, which is -28.0 dB at 94.4 MHz at tt_1v80_27 on
-the extracted core (``signoff sim`` of lp_ac on f2f3540). At that frequency
-V(VCM) moves at -29.5 dB of the input, while VAF - VB and VAQ - VB are at
--37.1 and -32.8 dB and OUT against ground at -43.9 dB. The floor is VCM
+100 MHz at the middle codes, which is -27.7 dB at 94.4 MHz at tt_1v80_27 on
+the extracted core in this run. At that frequency V(VCM) moves at -29.2 dB
+of the input, while VAF - VB and VAQ - VB are at -37.1 and -32.7 dB and OUT
+against ground at -44.0 dB. The floor is VCM
 itself, which carries the source's return current above the VCM buffer's
 bandwidth, so OUT referred to VCM shows the movement of VCM. On the
 schematic core, 3.2 pF of MIM from VAF and VAQ to VB moved the floor by
@@ -322,7 +322,7 @@ R10 is on, and the depth is 51.7 dB in the CI run of section 5.
 
 The spectrum of the low-pass output for 200 mVpp at 100 kHz is shown below
 (bench thd at tt_1v80_27 on the extracted core, from the same run, the first
-nine harmonics of the last four periods). THD is -51.4 dBc there, and HD2
+nine harmonics of the last four periods). THD is -51.3 dBc there, and HD2
 leads.
 
 .. image:: thd_spectrum.png
