@@ -114,4 +114,4 @@ The wall time of one run of each bench in the CI run of 08d5777 is given in the 
 | noise | 57 s | |
 | ctrl_flow | 54 s | |
 
-ctrl_sim and ctrl_reset take a few seconds each. CI aims at 30 minutes, and this run took 32 (ci_time in signoff/pending).
+ctrl_sim and ctrl_reset take a few seconds each. CI aims at 30 minutes. The run above took 32, and the last CI run on a clean clone, of 45c0fee with the same circuit, took 27 minutes alone on the machine's eight cores with an empty HOME (SIGNOFF OPEN for signoff/tolvan.toml with only rows listed in signoff/pending open, SIGNOFF PASS for signoff/tolvan_core.toml, exit 0).
