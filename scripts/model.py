@@ -541,13 +541,13 @@ def fit_file(path):
 
 def fit_blocks(folder, header, netlist):
     """Model parameters of one corner, from the DAC chain, pair and OTRA decks."""
-    groups, lead = core_elements(Path(netlist).read_text())
+    text = Path(netlist).read_text()
+    groups, lead = core_elements(text)
     output = run_ngspice(folder, "model_dac.sp", dac_deck(header, netlist))
     f0_taps = read_taps(output, "f0", 32)
     q_taps = read_taps(output, "q", 16)
     levels = read_figures(output, ["vb_v", "vcm_v", "dvq_v"])
     dac = {"dv16": f0_taps[F0_CODE]}
-    text = Path(netlist).read_text()
     corrections = {name: (correction_devices(text, side_a), correction_devices(text, side_b))
                    for name, (side_a, side_b) in CORRECTIONS.items()}
     pair = read_figures(run_ngspice(folder, "model_pair.sp",
