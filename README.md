@@ -93,25 +93,25 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ## Bench run times
 
-The wall time of one run of each bench in the CI run of 08d5777 is given in the following table, taken from the run folders' timestamps while eight runs shared the machine's eight cores. The spec stage took 1699 s of the 32 minutes, and the three faults 187 s. With the rebuilt f0 reference more operating points converge by source stepping (bench ringdown at tt_1v80_27, F0 = 0 and 16), and the whole-circuit runs are shorter than in the landed design (loops 426 and 696 s against 925 and 991 s, q_sweep 441 s against 723 s). Most of each whole-circuit run is still the operating point, and at most corners it is still ngspice's transient fallback.
+The wall time of one run of each bench in the last CI run on a clean clone, of 45c0fee (27 minutes alone on the machine's eight cores, SIGNOFF OPEN for signoff/tolvan.toml with only rows listed in signoff/pending open, SIGNOFF PASS for signoff/tolvan_core.toml, exit 0), is given in the following table, taken from the run folders' timestamps while eight runs shared the eight cores. The spec stage took 1413 s and the three faults 174 s. With the rebuilt f0 reference more operating points converge by source stepping (bench ringdown at tt_1v80_27, F0 = 0 and 16), and the whole-circuit runs are shorter than in the landed design (loops 415 and 690 s against 925 and 991 s). Most of each whole-circuit run is still the operating point, and at most corners it is still ngspice's transient fallback.
 
 | Bench | tt_1v80_27 | ss_1v62_m40 |
 |---|---|---|
-| lp_ac | 122 s | 85 s |
-| lp_tran | 160 s | 145 s |
-| thd | 129 s | 128 s (at 1.62 V) |
-| bp_q | 182 s | 175 s |
-| ringdown | 233 s | 293 s |
-| loops | 426 s | 696 s |
+| lp_ac | 95 s | 67 s |
+| lp_tran | 130 s | 125 s |
+| thd | 82 s | 60 s (at 1.62 V) |
+| bp_q | 126 s | 125 s |
+| ringdown | 251 s | 295 s |
+| loops | 415 s | 690 s |
 | startup | 3 s | 2 s |
-| vcm_notch | 118 s | 116 s |
-| model | 79 s | 89 s |
-| mismatch, one sample | | 96 s (mean of 40) |
+| vcm_notch | 135 s | 124 s |
+| model | 74 s | 96 s |
+| mismatch, one sample | | 58 s (mean of 40) |
 | idac and otra_dc, one sample | | 1 to 2 s |
-| q_sweep | 441 s | |
-| notch | 109 s | |
-| supply | 34 s | |
-| noise | 57 s | |
-| ctrl_flow | 54 s | |
+| q_sweep | 455 s | |
+| notch | 91 s | |
+| supply | 28 s | |
+| noise | 32 s | |
+| ctrl_flow | 60 s | |
 
-ctrl_sim and ctrl_reset take a few seconds each. CI aims at 30 minutes. The run above took 32, and the last CI run on a clean clone, of 45c0fee with the same circuit, took 27 minutes alone on the machine's eight cores with an empty HOME (SIGNOFF OPEN for signoff/tolvan.toml with only rows listed in signoff/pending open, SIGNOFF PASS for signoff/tolvan_core.toml, exit 0).
+ctrl_sim and ctrl_reset take a few seconds each. CI aims at 30 minutes. The run of 08d5777 that made the results above took 32.
