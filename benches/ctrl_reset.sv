@@ -1,5 +1,5 @@
 // ==============================================================================
-// ctrl_reset.sv   Known outputs of tolvan_ctrl from power-down
+// ctrl_reset.sv   Known outputs of tolvan_ctrl with EN low and after EN rises
 // ==============================================================================
 
 `timescale 1ns / 1ps

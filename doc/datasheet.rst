@@ -49,19 +49,19 @@ estimated wire loads.
 
 The pins of the IP are listed in the following table.
 
-========== ========== ========================================================
+========== ========== =========================================================
 Pin        Direction  Description
-========== ========== ========================================================
+========== ========== =========================================================
 VDD        supply     1.62 to 1.98 V
 VSS        supply     ground
 IN         input      signal, referred to VCM, from 50 Ohm or less
 OUT        output     filter output, referred to VCM
 VCM        output     signal ground, 4/13 of VDD, and the return of IN
-EN         input      high to run, low for power-down with every switch open
+EN         input      high to run, low to open every pair and turn the bias off
 MODE[2:0]  input      response, table in section 4
 F0[4:0]    input      f0 code, 0.49 to 2.20 MHz at typical, 5.0% a step
 Q[3:0]     input      Q code, table in section 4
-========== ========== ========================================================
+========== ========== =========================================================
 
 3 Operating conditions
 ======================
@@ -110,6 +110,8 @@ AP     102 106 106 107 107 108 109 110 112 113 116 119 123 128 137 145
 
 The response is selected by MODE as given in the following table. Codes 5 to
 7 act as low-pass, and with EN low every pair is open and the bias is off.
+EN low does not switch off the OTRAs' output stages, so the IP can keep
+drawing supply current with EN low, and that current is not specified.
 
 ===== ========= ============================
 MODE  Response  Input pairs on
@@ -127,26 +129,33 @@ band-pass path has beyond G1 (about 0.13 G_F, fixed in 1/Q), so the notch
 and the all-pass hold at every Q code without a change to the band-pass Q.
 R10 has its own gate line ON10 from the decode, and R11 switches with R4B.
 
-The Q code sets VAQ on a passive string between VB and VAF, so Q = 0.5 / a
-with the tap ratio a below, whatever the f0 code and process. From code 8 up,
-Q[3] parks half of R1, R4A and R4B with both gates on VB and the tap ratio
-doubles, which keeps VAQ - VB twice as far from zero at the high Q codes.
+The Q code sets VAQ on a passive string between VB and VAF, and the row
+Q nominal of the table below is 0.5 / a, from the tap ratio a. At F0 = 16
+the Q fitted to the band-pass response falls short of 0.5 / a from code 11
+up, by more at the higher codes, and at code 15 the fitted Q falls as the
+f0 code rises. Bench q_sweep prints the fitted Q of every code at
+F0 = 16, and no row holds those figures against the table; rows
+ringdown_q_min and ringdown_q_max of section 5 hold the Q at code 15
+measured from a ring-down. From code 8 up, Q[3] parks half of R1, R4A and
+R4B with both gates on VB and the tap ratio doubles, which keeps VAQ - VB
+twice as far from zero at the high Q codes.
 
-====== ==== ==== ==== ==== ===== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
-Q[3:0] 0    1    2    3    4     5    6    7    8    9    10   11   12   13   14   15
-Q      0.50 0.55 0.60 0.65 0.707 0.80 0.90 1.00 1.20 1.40 1.70 2.00 2.50 3.00 4.00 5.00
-a      1.00 0.91 0.83 0.77 0.71  0.63 0.56 0.50 0.83 0.72 0.59 0.50 0.40 0.33 0.25 0.20
-====== ==== ==== ==== ==== ===== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
+========= ==== ==== ==== ==== ===== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
+Q[3:0]    0    1    2    3    4     5    6    7    8    9    10   11   12   13   14   15
+Q nominal 0.50 0.55 0.60 0.65 0.707 0.80 0.90 1.00 1.20 1.40 1.70 2.00 2.50 3.00 4.00 5.00
+a         1.00 0.91 0.83 0.77 0.71  0.63 0.56 0.50 0.83 0.72 0.59 0.50 0.40 0.33 0.25 0.20
+========= ==== ==== ==== ==== ===== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
 
 The middle codes are F0 = 16 with Q = 4 in low-pass mode, and F0 = 16 with
 Q = 7 in band-pass and notch modes.
 
 The control block tolvan_ctrl is combinational. It decodes MODE into the
 four pair enables, passes F0 and Q to the DAC switch trees as true and
-complement selects, and drives PD. With EN low every enable and select is at
-its power-down value whatever MODE, F0 and Q are. The codes come from the
-modem's registers, and the block's share of the 20 ns register clock is
-4 ns, with 8 ns each in the modem before and after it. It is mapped onto
+complement selects, and drives PD, which turns tolvan_bias off when high.
+With EN low PD is high, every pair enable is off and the F0 and Q selects
+are at code 0, whatever MODE, F0 and Q are. The codes come from the modem's
+registers, and the block's share of the 20 ns register clock is 4 ns, with
+8 ns each in the modem before and after it. It is mapped onto
 sky130_fd_sc_hd by Yosys for the whole-circuit benches, and placed and routed
 by the stock OpenROAD flow on a 60 x 60 um die (105 cells with taps and the
 flow's buffers, 27% utilization). The timing of the routed block with a 5%
@@ -187,7 +196,8 @@ thd_1v62                 -40 dBc or less            -38.9 dBc               ss_1
 q_bp                     0.85 to 1.15               1.126                   ss_1v62_m40           met
 q_sweep_f0               3% or less                 0.38%                   tt_1v80_27            met
 notch_depth              30 dB or more              51.7 dB                 tt_1v80_27            met
-supply_current           1.3 mA or less             1.278 mA                tt_1v80_27            met
+supply_current           1.3 mA or less             1.278 mA with no input  tt_1v80_27            met
+                                                    signal
 otra_phase_margin        45 deg or more             51.2 deg                ss_1v62_85            met
 buffer_phase_margin      45 deg or more             67.7 deg                ff_1v98_m40           met
 bias_start               2 uA or more               6.80 uA                 ss_1v62_m40           met

@@ -43,7 +43,7 @@ module tolvan_ctrl (
         endcase
     end
 
-    // Power-down values while disabled
+    // EN low: PD high to turn the bias off, every pair open, selects at code 0
     assign pd     = ~en;
     assign on4a   = en & pairs[4];
     assign on4b   = en & pairs[3];

@@ -5,7 +5,7 @@
 .subckt tolvan_bias PD VCM VBREF IDAC VCG VBN VBP VDD VSS
 
 * ------------------------------------------------------------------------------
-* Power-down inverter
+* PD inverter (PD is high while EN is low)
 * ------------------------------------------------------------------------------
 
 XMpdi  pdb   PD    VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
@@ -34,7 +34,7 @@ XMs2   nst   PD    VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=8    ad=0.12
 XMs3   nst   ny    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2    l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
-* Power-down clamps
+* Bias-off clamps
 * ------------------------------------------------------------------------------
 
 XMc1   nst   PD    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -108,7 +108,7 @@ XMts3  tst   ty    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2    l=1    ad=0.58
 XMts4  tx    tst   tsk   VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMts5  tsk   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8      w=12   l=2    ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* power-down clamps
+* bias-off clamps
 XMc7   tx    pdb   VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMc8   ty    PD    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMc9   tst   PD    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

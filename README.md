@@ -1,6 +1,6 @@
 # Tolvan
 
-Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and all-pass) for the receive front end of a power-line modem, in SKY130 at 1.62 to 1.98 V and -40 to 85 C. It is a Fleischer-Tow filter of three OTRAs whose resistors are MOS-C pairs of nfet_01v8_lvt devices in triode. The pair gates are driven from resistor-string DACs, so f0 is tuned from 0.49 to 2.20 MHz at typical by a 5-bit code and Q from 0.5 to 5 by a 4-bit code, independently. Every block is a hand-written SPICE netlist of kit devices, the control logic is synthesised onto sky130_fd_sc_hd, and the filter core (three OTRAs, the pairs and the capacitors) is drawn by layout/core.py, so the whole-circuit benches simulate its Magic extraction. The datasheet is doc/datasheet.rst.
+Tolvan is a tunable universal biquad (low-pass, high-pass, band-pass, notch and all-pass) for the receive front end of a power-line modem, in SKY130 at 1.62 to 1.98 V and -40 to 85 C. It is a Fleischer-Tow filter of three OTRAs whose resistors are MOS-C pairs of nfet_01v8_lvt devices in triode. The pair gates are driven from resistor-string DACs, so f0 is tuned from 0.49 to 2.20 MHz at typical by a 5-bit code and Q by a 4-bit code, nominally 0.5 to 5; the fitted Q falls short of the nominal value at the high codes (datasheet section 4). Every block is a hand-written SPICE netlist of kit devices, the control logic is synthesised onto sky130_fd_sc_hd, and the filter core (three OTRAs, the pairs and the capacitors) is drawn by layout/core.py, so the whole-circuit benches simulate its Magic extraction. The datasheet is doc/datasheet.rst.
 
 ```
                  +------------------------------------------------+
@@ -33,7 +33,7 @@ Every figure below was made by `signoff run signoff/tolvan.toml` in the CI run o
 | q_bp | bp_q | 0.85 to 1.15 | 1.126 (0.953 at tt) | ss_1v62_m40 | met |
 | q_sweep_f0 | q_sweep | 3% or less | 0.38% | tt_1v80_27 | met |
 | notch_depth | notch | 30 dB or more | 51.7 dB | tt_1v80_27 | met |
-| supply_current | supply | 1.3 mA or less | 1.278 mA | tt_1v80_27 | met |
+| supply_current | supply | 1.3 mA or less | 1.278 mA with no input signal | tt_1v80_27 | met |
 | otra_phase_margin | loops | 45 deg or more | 51.2 deg | ss_1v62_85 | met |
 | buffer_phase_margin | loops | 45 deg or more | 67.7 deg | ff_1v98_m40 | met |
 | bias_start | startup | 2 uA or more | 6.80 uA | ss_1v62_m40 | met |
